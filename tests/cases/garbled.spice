@@ -1,0 +1,4 @@
+* Device line missing its body node
+.subckt broken a vss
+xm1 a a vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+.ends broken
