@@ -1,8 +1,8 @@
 * Bias and sampling reference
 
-.subckt wta_bias vdd vss iref xr vbn vbp ibn ir0 ir1 ir2 ir3 ir4 ir5 ir6 ir7 vr
+.subckt wta_bias vdd vss iref xr vbp ibn ir0 ir1 ir2 ir3 ir4 ir5 ir6 ir7 vr
 
-* reference diode, the tail bias
+* reference diode, its drain is the tail bias vbn
 xdiode iref iref vss vss sky130_fd_pr__nfet_01v8 w=13.5 l=2 ad=3.92 as=3.92 pd=27.58 ps=27.58 nf=1
 * 10 uA, the density of a 4.44 uA tail unit of W 6
 xvbn_decap iref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -16,18 +16,18 @@ xpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 * follower bias, 10 uA out of ibn
 xibn ibn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58 nf=1
 
-* latch references, 5.55 uA into each, 0.625 of the follower current
-xir0 ir0 iref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 nf=1
-xir1 ir1 iref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 nf=1
-xir2 ir2 iref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 nf=1
-xir3 ir3 iref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 nf=1
-xir4 ir4 iref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 nf=1
-xir5 ir5 iref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 nf=1
-xir6 ir6 iref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 nf=1
-xir7 ir7 iref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 nf=1
+* latch references, 11.1 uA into each, 0.625 of the 17.8 uA follower current
+xir0 ir0 iref vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
+xir1 ir1 iref vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
+xir2 ir2 iref vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
+xir3 ir3 iref vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
+xir4 ir4 iref vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
+xir5 ir5 iref vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
+xir6 ir6 iref vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
+xir7 ir7 iref vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 
 * reference path load, matched to the extractor loads
-xrload xr xr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+xrload xr xr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 
 * divider, vr_set = 0.6 xr + 0.16 vdd
 xr_top vr_set xr vss sky130_fd_pr__res_high_po_0p35 l=90
