@@ -1,6 +1,6 @@
 // saawta conversion control
 
-`timescale 1ns/1ps
+`timescale 1ns/100ps
 
 module saawta_ctrl (
     input  logic       clk,

@@ -75,12 +75,11 @@ def instances():
 
 def code_measures(conversions, start):
     """Registered code of conversion c, read just before tick 0 of the next one."""
-    lines = ["* registered code at the end of each conversion"]
+    lines = ["* read the registered code at the end of each conversion"]
     for c in conversions:
         time = start + c * CONVERSION + 15.7 * TICK
-        lines += [f".meas tran cq{bit}_c{c} find v(code_q{bit}) at={time:g}n" for bit in range(3)]
-        lines.append(f".meas tran vq_c{c} find v(valid_q) at={time:g}n")
-    lines.append("")
+        lines += [f"meas tran cq{bit}_c{c} find v(code_q{bit}) at={time:g}n" for bit in range(3)]
+        lines.append(f"meas tran vq_c{c} find v(valid_q) at={time:g}n")
     return lines
 
 
@@ -115,15 +114,15 @@ def function_bench():
     sample_end = start + CONVERSION + 7 * TICK - 0.3
     path_saves = [f"@m.xdut.xarray.{p}.{INPUT_DEVICE}[id]" for p in PATHS]
     lines = header("saawta function", "function", "vdd vdd 0 {vdd}", release)
-    lines += input_sources(schedule, start) + instances() + code_measures(conversions, start)
-    lines += ["* path currents at the end of sampling, supply current over eight conversions"]
-    for path, save in zip(PATHS, path_saves):
-        lines.append(f".meas tran i_{path} find {save} at={sample_end:g}n")
-    lines.append(f".meas tran i_supply avg i(vdd) from={start + CONVERSION:g}n"
-                 f" to={start + 9 * CONVERSION:g}n")
-    lines.append("")
+    lines += input_sources(schedule, start) + instances()
     lines += tran(start + 9 * CONVERSION + 2, CODE_SAVES + ["i(vdd)"] + path_saves)
-    lines += ["* count the channels that won their own conversion"]
+    lines += code_measures(conversions, start)
+    lines += ["* read the path currents at the end of sampling and the supply current"]
+    for path, save in zip(PATHS, path_saves):
+        lines.append(f"meas tran i_{path} find {save} at={sample_end:g}n")
+    lines.append(f"meas tran i_supply avg i(vdd) from={start + CONVERSION:g}n"
+                 f" to={start + 9 * CONVERSION:g}n")
+    lines += ["", "* count the channels that won their own conversion"]
     lines += code_checks(conversions, winners)
     lines.append("let won = " + " + ".join(f"right_c{c}" for c in conversions))
     for c in conversions:
@@ -140,7 +139,7 @@ def function_bench():
 
 def headroom_saves():
     array = "xdut.xarray"
-    return [f"v({array}.vs)", f"v({array}.x0)", f"v({array}.vr)", "v(xdut.xextractor.f)",
+    return ["v(xdut.vs)", "v(xdut.x0)", "v(xdut.vr)", "v(xdut.xextractor.f)",
             f"@m.{array}.xch0.xtail.msky130_fd_pr__nfet_01v8[vdsat]",
             f"@m.{array}.xch0.{INPUT_DEVICE}[vdsat]",
             "@m.xdut.xextractor.xfsrc.msky130_fd_pr__pfet_01v8[vdsat]",
@@ -157,9 +156,9 @@ def decision_bench():
     conversions = list(range(1, len(plan)))
     headroom = {"0v8": 3, "1v2": 5}
     lines = header("saawta decision time", "decision", "vdd vdd 0 {vdd}", release)
-    lines += input_sources(schedule, start) + instances() + code_measures(conversions, start)
+    lines += input_sources(schedule, start) + instances()
     saves = CODE_SAVES + ["v(valid)", "v(xdut.az_n)"] + headroom_saves()
-    lines += tran(start + len(plan) * CONVERSION + 2, saves)
+    lines += tran(start + len(plan) * CONVERSION + 2, saves) + code_measures(conversions, start)
     lines += ["* time from az opening at the array to a valid code, each conversion"]
     lines.append("let half = 0.5*v(vdd)[length(v(vdd))-1]")
     for c in conversions:
@@ -178,7 +177,7 @@ def decision_bench():
     for name, c in headroom.items():
         time = start + c * CONVERSION + 13.5 * TICK
         probes = {
-            "vs": f"v({array}.vs)", "x0": f"v({array}.x0)", "vr": f"v({array}.vr)",
+            "vs": "v(xdut.vs)", "x0": "v(xdut.x0)", "vr": "v(xdut.vr)",
             "f": "v(xdut.xextractor.f)",
             "dsat_tail": f"@m.{array}.xch0.xtail.msky130_fd_pr__nfet_01v8[vdsat]",
             "dsat_in": f"@m.{array}.xch0.{INPUT_DEVICE}[vdsat]",
@@ -225,8 +224,8 @@ def sequence_bench(count=100):
     conversions = list(range(1, count + 1))
     lines = header("saawta hundred conversions", f"sequence (seed {SEQUENCE_SEED})",
                    "vdd vdd 0 {vdd}", release)
-    lines += input_sources(schedule, start) + instances() + code_measures(conversions, start)
-    lines += tran(start + (count + 1) * CONVERSION + 2, CODE_SAVES)
+    lines += input_sources(schedule, start) + instances()
+    lines += tran(start + (count + 1) * CONVERSION + 2, CODE_SAVES) + code_measures(conversions, start)
     lines += ["* count the right codes"]
     lines += code_checks(conversions, winners)
     lines.append("let correct = 0")
@@ -245,8 +244,8 @@ def startup_bench(count=4):
     supply = f"vdd vdd 0 pwl(0 0 {ramp:g}n {{vdd}})"
     lines = header("saawta start-up", "startup", supply, release)
     lines += input_sources(schedule, start) + instances()
-    lines += code_measures([0] + conversions, start)
     lines += tran(start + (count + 1) * CONVERSION + 2, CODE_SAVES)
+    lines += code_measures([0] + conversions, start)
     lines += ["* first right conversion after reset, 99 if none"]
     lines += code_checks([0] + conversions, winners)
     lines.append("let first = 99")
@@ -279,8 +278,8 @@ def rivals_bench():
     schedule = [row for row, _, _ in plan]
     conversions = list(range(1, len(plan)))
     lines = header("saawta close rivals", "rivals", "vdd vdd 0 {vdd}", release)
-    lines += input_sources(schedule, start) + instances() + code_measures(conversions, start)
-    lines += tran(start + len(plan) * CONVERSION + 2, CODE_SAVES)
+    lines += input_sources(schedule, start) + instances()
+    lines += tran(start + len(plan) * CONVERSION + 2, CODE_SAVES) + code_measures(conversions, start)
     lines += ["* right codes with one rival 20 mV or 9 mV below, six inputs at 0.8 V"]
     lines += code_checks(conversions, winners)
     for kind in ("close", "near"):
