@@ -26,11 +26,11 @@ xatp az_a vss az_b vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd
 * predriver, fanout 4
 xain az_c az_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xaip az_c az_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 nf=1
-* weak cross-coupled pair aligns the two predriver edges, L=0.3 so it never holds a node
-xak1n az_c az_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xak1p az_c az_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xak2n az_a az_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xak2p az_a az_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* weak cross-coupled pair aligns the two predriver edges, L=0.42 so it never holds a node
+xak1n az_c az_a vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.42 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1
+xak1p az_c az_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.42 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1
+xak2n az_a az_c vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.42 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1
+xak2p az_a az_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.42 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1
 * 150 fF in about 0.3 ns, 2.2:1 for equal edges
 xann az_n az_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xanp az_n az_a vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18 nf=1
@@ -45,11 +45,11 @@ xrtp ref_a vss ref_b vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 
 * predriver, fanout 4
 xrin ref_c ref_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xrip ref_c ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 nf=1
-* weak cross-coupled pair aligns the two predriver edges, L=0.3 so it never holds a node
-xrk1n ref_c ref_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xrk1p ref_c ref_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xrk2n ref_a ref_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xrk2p ref_a ref_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* weak cross-coupled pair aligns the two predriver edges, L=0.42 so it never holds a node
+xrk1n ref_c ref_a vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.42 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1
+xrk1p ref_c ref_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.42 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1
+xrk2n ref_a ref_c vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.42 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1
+xrk2p ref_a ref_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.42 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1
 * 150 fF in about 0.3 ns, 2.2:1 for equal edges
 xrnn ref_n ref_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xrnp ref_n ref_a vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18 nf=1
@@ -64,11 +64,11 @@ xttp trk_a vss trk_b vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 
 * predriver, fanout 4
 xtin trk_c trk_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xtip trk_c trk_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 nf=1
-* weak cross-coupled pair aligns the two predriver edges, L=0.3 so it never holds a node
-xtk1n trk_c trk_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xtk1p trk_c trk_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xtk2n trk_a trk_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xtk2p trk_a trk_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* weak cross-coupled pair aligns the two predriver edges, L=0.42 so it never holds a node
+xtk1n trk_c trk_a vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.42 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1
+xtk1p trk_c trk_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.42 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1
+xtk2n trk_a trk_c vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.42 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1
+xtk2p trk_a trk_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.42 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1
 * 150 fF in about 0.3 ns, 2.2:1 for equal edges
 xtnn trk_n trk_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xtnp trk_n trk_a vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18 nf=1

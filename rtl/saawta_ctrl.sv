@@ -23,6 +23,7 @@ module saawta_ctrl (
     logic       armed;
     logic       sample;
     logic       compare;
+    logic       latch_enable;
     logic       result_ready;
     logic [7:0] win_q;
 
@@ -43,6 +44,7 @@ module saawta_ctrl (
         if (!rst_n) begin
             tick         <= 4'd15;
             armed        <= 1'b0;
+            latch_enable      <= 1'b0;
             sample       <= 1'b0;
             freeze       <= 1'b0;
             done         <= 1'b0;
@@ -50,7 +52,8 @@ module saawta_ctrl (
             win_q        <= 8'd0;
         end else begin
             tick   <= tick + 4'd1;
-            armed  <= tick != 4'd15;
+            armed        <= tick != 4'd15;
+            latch_enable <= tick >= 4'd8 && tick != 4'd15;
             sample <= tick <= 4'd5;
             freeze <= tick == 4'd13 || tick == 4'd14;
             done   <= tick == 4'd0 && result_ready;
@@ -75,7 +78,9 @@ module saawta_ctrl (
     assign az        = sample;
     assign ref_s     = sample;
     assign trk       = armed & compare;
-    assign latch_rst = ~trk;
+    // Hold the latches clear until tick 9. The first ns of the compare phase
+    // pull node f down fast, and its displacement current can set two latches.
+    assign latch_rst = ~latch_enable;
     assign boost     = armed & ~compare;
 
     // Encode the live and the registered winner
