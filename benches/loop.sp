@@ -1,6 +1,12 @@
 saawta loop stability
 
 .include ../circuits/wta_follower.spice
+.include ../circuits/wta_slice.spice
+.include ../circuits/wta_array.spice
+.include ../circuits/wta_extractor.spice
+.include ../circuits/wta_bias.spice
+.include ../circuits/wta_latch.spice
+.include ../circuits/wta_drivers.spice
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -42,6 +48,116 @@ cinject fb inject 1
 vinject inject 0 dc 0 ac 1
 
 xfollower vdd 0 ibn in0 in1 in2 in3 in4 in5 in6 in7 win0 win1 win2 win3 win4 win5 win6 win7 any vbo out fb wta_follower
+
+* Maximum extractor loop, on its own nodes and supply. Channel 0 wins clearly and the
+* output path's plate follows it, so the output path shares the tail as after a decision.
+
+* supply and bias
+vext ext_vdd 0 {vdd}
+vext_ref ext_ref_supply 0 {vdd}
+iext ext_ref_supply ext_iref 10u
+rext_ibn ext_ibn 0 50k
+
+* inputs through 5 kohm
+vext_win ext_win 0 1.2
+vext_lose ext_lose 0 0.8
+rext_in0 ext_win ext_in0 5k
+rext_in1 ext_lose ext_in1 5k
+rext_in2 ext_lose ext_in2 5k
+rext_in3 ext_lose ext_in3 5k
+rext_in4 ext_lose ext_in4 5k
+rext_in5 ext_lose ext_in5 5k
+rext_in6 ext_lose ext_in6 5k
+rext_in7 ext_lose ext_in7 5k
+rext_vbo ext_win ext_vbo 5k
+
+* Start in the sample state, so that the follower's op sees every top plate at its drain
+vext_az ext_az_source 0 pwl(0 {vdd} 40n {vdd} 40.2n 0)
+vext_ref_switch ext_ref_source 0 pwl(0 {vdd} 40.3n {vdd} 40.5n 0)
+vext_boost ext_boost_source 0 pwl(0 {vdd} 43n {vdd} 43.2n 0)
+vext_trk ext_trk_source 0 pwl(0 0 43n 0 43.2n {vdd})
+vext_lrst ext_lrst_source 0 {vdd}
+vext_frz ext_frz_source 0 0
+rext_az ext_az_source ext_az 1k
+rext_ref ext_ref_source ext_ref 1k
+rext_boost ext_boost_source ext_boost 1k
+rext_trk ext_trk_source ext_trk 1k
+rext_lrst ext_lrst_source ext_lrst 1k
+rext_frz ext_frz_source ext_frz 1k
+
+* current step into the winner's drain, 0.5 uA after 30 ns of compare
+vext_step ext_step 0 pwl(0 0 72.9n 0 73.1n 0.5)
+gext_step ext_x0 0 ext_step 0 1u
+
+xdrivers ext_vdd 0 ext_az ext_ref ext_trk ext_boost ext_lrst ext_frz
++ ext_fw0 ext_fw1 ext_fw2 ext_fw3 ext_fw4 ext_fw5 ext_fw6 ext_fw7
++ ext_az_n ext_az_p ext_ref_n ext_ref_p ext_trk_n ext_trk_p ext_bst ext_rst ext_hold ext_any wta_drivers
+xarray ext_vdd 0 ext_in0 ext_in1 ext_in2 ext_in3 ext_in4 ext_in5 ext_in6 ext_in7 ext_vbo ext_vr
++ ext_x0 ext_x1 ext_x2 ext_x3 ext_x4 ext_x5 ext_x6 ext_x7 ext_xo ext_xr ext_vs ext_iref
++ ext_az_n ext_az_p ext_ref_n ext_ref_p ext_trk_n ext_trk_p ext_bst wta_array
+xextractor ext_vdd 0 ext_x0 ext_x1 ext_x2 ext_x3 ext_x4 ext_x5 ext_x6 ext_x7 ext_xo ext_iref ext_vbp
++ ext_fd0 ext_fd1 ext_fd2 ext_fd3 ext_fd4 ext_fd5 ext_fd6 ext_fd7 wta_extractor
+xbias ext_vdd 0 ext_iref ext_xr ext_vbp ext_ibn ext_ir0 ext_ir1 ext_ir2 ext_ir3 ext_ir4 ext_ir5 ext_ir6 ext_ir7
++ ext_vr wta_bias
+
+* latches held clear as the extractor's loads
+xlatch0 ext_vdd 0 ext_fd0 ext_ir0 ext_rst ext_hold ext_fw0 wta_latch
+xlatch1 ext_vdd 0 ext_fd1 ext_ir1 ext_rst ext_hold ext_fw1 wta_latch
+xlatch2 ext_vdd 0 ext_fd2 ext_ir2 ext_rst ext_hold ext_fw2 wta_latch
+xlatch3 ext_vdd 0 ext_fd3 ext_ir3 ext_rst ext_hold ext_fw3 wta_latch
+xlatch4 ext_vdd 0 ext_fd4 ext_ir4 ext_rst ext_hold ext_fw4 wta_latch
+xlatch5 ext_vdd 0 ext_fd5 ext_ir5 ext_rst ext_hold ext_fw5 wta_latch
+xlatch6 ext_vdd 0 ext_fd6 ext_ir6 ext_rst ext_hold ext_fw6 wta_latch
+xlatch7 ext_vdd 0 ext_fd7 ext_ir7 ext_rst ext_hold ext_fw7 wta_latch
+
+* wire loads as in the macro
+cext_az_n ext_az_n 0 50f
+cext_az_p ext_az_p 0 50f
+cext_ref_n ext_ref_n 0 50f
+cext_ref_p ext_ref_p 0 50f
+cext_trk_n ext_trk_n 0 50f
+cext_trk_p ext_trk_p 0 50f
+cext_bst ext_bst 0 50f
+cext_vr ext_vr 0 50f
+cext_vbn ext_iref 0 50f
+cext_vbo ext_vbo 0 20f
+cext_x0 ext_x0 0 10f
+cext_x1 ext_x1 0 10f
+cext_x2 ext_x2 0 10f
+cext_x3 ext_x3 0 10f
+cext_x4 ext_x4 0 10f
+cext_x5 ext_x5 0 10f
+cext_x6 ext_x6 0 10f
+cext_x7 ext_x7 0 10f
+cext_xo ext_xo 0 10f
+cext_xr ext_xr 0 10f
+cext_fd0 ext_fd0 0 5f
+cext_fd1 ext_fd1 0 5f
+cext_fd2 ext_fd2 0 5f
+cext_fd3 ext_fd3 0 5f
+cext_fd4 ext_fd4 0 5f
+cext_fd5 ext_fd5 0 5f
+cext_fd6 ext_fd6 0 5f
+cext_fd7 ext_fd7 0 5f
+cext_fw0 ext_fw0 0 15f
+cext_fw1 ext_fw1 0 15f
+cext_fw2 ext_fw2 0 15f
+cext_fw3 ext_fw3 0 15f
+cext_fw4 ext_fw4 0 15f
+cext_fw5 ext_fw5 0 15f
+cext_fw6 ext_fw6 0 15f
+cext_fw7 ext_fw7 0 15f
+cext_rst ext_rst 0 30f
+cext_hold ext_hold 0 30f
+cext_any ext_any 0 20f
+cext_in0 ext_in0 0 20f
+cext_in1 ext_in1 0 20f
+cext_in2 ext_in2 0 20f
+cext_in3 ext_in3 0 20f
+cext_in4 ext_in4 0 20f
+cext_in5 ext_in5 0 20f
+cext_in6 ext_in6 0 20f
+cext_in7 ext_in7 0 20f
 
 .control
 set num_threads=1
@@ -96,6 +212,44 @@ foreach level 0.8 1.2
 end
 
 * maximum extractor loop
+
+* The compare phase rings and drifts for far longer than the step's own response, so
+* run it once without the step and subtract that run from the stepped one. The margin is
+* read on vc, whose response is the closed loop's own. The drain's response carries a zero
+* at the vc pole, so its overshoot overstates the ringing.
+echo "maximum extractor loop, channel 0 at 1.2 V and the others at 0.8 V"
+save i(vext) v(ext_x0) v(ext_step) v(ext_x1) v(xextractor.vc) v(xextractor.f) v(ext_vs) v(ext_vr) @m.xarray.xch0.xin.msky130_fd_pr__nfet_01v8_lvt[id] @m.xarray.xout.xin.msky130_fd_pr__nfet_01v8_lvt[id]
+alter gext_step gain = 0
+tran 20p 103n 65n 20p
+
+* print the operating point at the step
+meas tran extractor_x0 find v(ext_x0) at = 72.9n
+meas tran extractor_x1 find v(ext_x1) at = 72.9n
+meas tran extractor_vc find v(xextractor.vc) at = 72.9n
+meas tran extractor_f find v(xextractor.f) at = 72.9n
+meas tran extractor_vs find v(ext_vs) at = 72.9n
+meas tran extractor_vr find v(ext_vr) at = 72.9n
+meas tran extractor_winner_id find @m.xarray.xch0.xin.msky130_fd_pr__nfet_01v8_lvt[id] at = 72.9n
+meas tran extractor_output_path_id find @m.xarray.xout.xin.msky130_fd_pr__nfet_01v8_lvt[id] at = 72.9n
+meas tran extractor_supply avg i(vext) from = 66n to = 72.9n
+let extractor_winner_ua = extractor_winner_id * 1e6
+let extractor_output_path_ua = extractor_output_path_id * 1e6
+let extractor_supply_ua = -extractor_supply * 1e6
+print extractor_winner_ua extractor_output_path_ua extractor_supply_ua
+
+* resample both runs on one 20 ps grid
+linearize v(ext_x0) v(xextractor.vc) v(ext_step)
+set reference = $curplot
+alter gext_step gain = 1u
+tran 20p 103n 65n 20p
+linearize v(ext_x0) v(xextractor.vc) v(ext_step)
+
+* record the difference for benches/loop_step.py
+let vc_response = v(xextractor.vc) - {$reference}.v(xextractor.vc)
+let x0_response = v(ext_x0) - {$reference}.v(ext_x0)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_step.data vc_response x0_response v(ext_step)
 
 .endc
 

@@ -105,8 +105,8 @@ def test_phase_margin_matches_known_points():
 def test_underdamped_step_gives_its_margin(zeta):
     print(f"step response with zeta {zeta}")
     result = loop_step.analyse(*record(zeta))
-    values, bound = loop_step.figures(result)
-    assert not bound
+    values, note = loop_step.figures(result)
+    assert note is None
     assert result["step_time"] == pytest.approx(STEP_TIME, abs=SAMPLE / 10)
     assert result["baseline"] == pytest.approx(BASELINE, abs=1e-9)
     assert result["final"] - result["baseline"] == pytest.approx(HEIGHT, rel=1e-3)
@@ -138,10 +138,22 @@ def test_overdamped_step_gives_the_bound():
     for zeta in (1.0, 1.5):
         print(f"step response with zeta {zeta}")
         result = loop_step.analyse(*record(zeta))
-        values, bound = loop_step.figures(result)
-        assert bound
+        values, note = loop_step.figures(result)
+        assert "bound" in note
         assert result["overshoot"] < loop_step.OVERSHOOT_FLOOR
         assert values["phase_margin"] == pytest.approx(76.35, abs=0.01)
+
+
+def test_overshoot_past_any_second_order_loop_gives_zero():
+    print("step response with a large early peak")
+    time, response, stimulus = record(0.7)
+    # Add a fast bump that peaks at about 2.5 times the final value, then dies out
+    since = [max(0.0, t - STEP_TIME) / 1e-9 for t in time]
+    bump = [value + 2 * HEIGHT * x * math.exp(1 - x) for x, value in zip(since, response)]
+    values, note = loop_step.figures(loop_step.analyse(time, bump, stimulus))
+    assert values["extractor_overshoot"] > 100
+    assert values["phase_margin"] == 0.0
+    assert "more than any second-order loop" in note
 
 
 def test_ringing_past_the_window_fails():
