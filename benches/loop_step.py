@@ -120,12 +120,34 @@ def analyse(time, response, stimulus):
 
     outside = [moment for moment, value in after if abs(value - 1) > SETTLING_BAND]
     settled = outside[-1] if outside else step_time
+    result = {"step_time": step_time, "baseline": baseline, "final": final, "peak": peak,
+              "overshoot": overshoot, "settling": settled - step_time}
     if settled >= final_start:
-        raise MeasurementError(f"the response does not settle to {SETTLING_BAND:.0%} of the step "
-                               f"within {(final_start - step_time) * 1e9:.3g} ns "
-                               f"(peak at {peak:.3g} times the last value)")
-    return {"step_time": step_time, "baseline": baseline, "final": final, "peak": peak,
-            "overshoot": overshoot, "settling": settled - step_time}
+        # Take the damping from the decay of the ringing instead of its final value
+        result["overshoot"] = decay(after)
+        result["settling"] = None
+    return result
+
+
+def decay(after):
+    """Ratio of successive half-cycle swings, in percent, from the first three extrema of a ringing
+    response; its centre is extrapolated, so it needs no settled final value."""
+    values = [value for _, value in after]
+    extrema = [values[index] for index in range(1, len(values) - 1)
+               if (values[index] - values[index - 1]) * (values[index + 1] - values[index]) < 0]
+    if len(extrema) < 3:
+        raise MeasurementError("the response neither settles nor rings three times in the window")
+    first, second, third = extrema[:3]
+    curvature = first + third - 2 * second
+    if abs(curvature) < 1e-12:
+        raise MeasurementError("the ringing of the response has no centre")
+    centre = (first * third - second ** 2) / curvature
+    if abs(first - centre) < 1e-12:
+        raise MeasurementError("the ringing of the response has no swing")
+    ratio = (centre - second) / (first - centre)
+    if ratio <= 0:
+        raise MeasurementError("the extrema of the response do not alternate about a centre")
+    return ratio * 100
 
 
 def damping(overshoot):
@@ -156,10 +178,14 @@ def figures(result):
         zeta = damping(overshoot)
         if overshoot >= 100:
             note = "the step overshoots by more than any second-order loop can, so phase_margin is 0"
-    values = {"extractor_overshoot": overshoot,
-              "extractor_settling_ns": result["settling"] * 1e9,
-              "extractor_damping": zeta,
-              "phase_margin": phase_margin(zeta)}
+    values = {"extractor_overshoot": overshoot}
+    if result["settling"] is None:
+        note = (note + "; " if note else "") + ("the step does not settle in the window, so the "
+                                                "overshoot is the decay of its ringing")
+    else:
+        values["extractor_settling_ns"] = result["settling"] * 1e9
+    values["extractor_damping"] = zeta
+    values["phase_margin"] = phase_margin(zeta)
     return values, note
 
 

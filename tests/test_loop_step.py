@@ -156,10 +156,34 @@ def test_overshoot_past_any_second_order_loop_gives_zero():
     assert "more than any second-order loop" in note
 
 
-def test_ringing_past_the_window_fails():
-    print("step response with zeta 0.05")
-    with pytest.raises(loop_step.MeasurementError, match="does not settle"):
-        loop_step.analyse(*record(0.05))
+@pytest.mark.parametrize("zeta", [0.05, 0.08])
+def test_ringing_past_the_window_gives_the_margin_of_its_decay(zeta):
+    print(f"step response with zeta {zeta}, still ringing at the end of the window")
+    for height in (HEIGHT, -HEIGHT):
+        result = loop_step.analyse(*record(zeta, height))
+        values, note = loop_step.figures(result)
+        assert result["settling"] is None
+        assert "decay of its ringing" in note
+        assert "extractor_settling_ns" not in values
+        assert values["extractor_overshoot"] == pytest.approx(expected_overshoot(zeta), rel=0.05)
+        assert values["phase_margin"] == pytest.approx(expected_margin(zeta), abs=1.0)
+
+
+def test_growing_ringing_gives_zero():
+    print("step response whose ringing grows")
+    time, response, stimulus = record(0.05)
+    grown = [BASELINE + (value - BASELINE) * math.exp(max(0.0, t - STEP_TIME) / 10e-9)
+             for t, value in zip(time, response)]
+    values, note = loop_step.figures(loop_step.analyse(time, grown, stimulus))
+    assert values["extractor_overshoot"] > 100
+    assert values["phase_margin"] == 0.0
+
+
+def test_flat_ringing_without_three_extrema_fails():
+    print("slow response that neither settles nor rings")
+    time, response, stimulus = record(1.0, window=2e-9)
+    with pytest.raises(loop_step.MeasurementError, match="neither settles nor rings"):
+        loop_step.analyse(time, response, stimulus)
 
 
 def test_step_at_the_record_start_fails():
