@@ -2,16 +2,16 @@
 .subckt wta_latch vdd vss fd ir rst hold win
 
 * follower current mirror, 1:1
-* W=L=1.5 keeps fd near 0.7 V at 8 uA with a 0.5 ns pole
+* W=L=1.5 keeps fd under 0.9 V at 18 uA with a 0.5 ns pole
 xfd fd fd vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 * same as the diode
 xfc c fd vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 
 * reference mirror, 1:1
-* W=1 L=2.5 keeps ir above 0.35 V at ss_cold and c light
-xir ir ir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* W=3 L=2.5 keeps ir above 0.35 V at ss_cold with 11 uA, and c light
+xir ir ir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
 * same as the diode
-xrc c ir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xrc c ir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
 
 * compare detector
 * near minimum size, least load on c, wide enough for a 4.5 sigma width draw

@@ -1,0 +1,104 @@
+# saawta
+
+saawta is an eight-input, offset-cancelled voltage winner-take-all macro on SKY130 for the line
+sensor of a laser-triangulation displacement gauge. It finds the brightest of eight pixel
+voltages (0.8 to 1.2 V) at 10 MS/s, reports its index as a 3-bit code and copies its voltage to
+an output that drives 1 pF. Each input device is auto-zeroed on its own MIM capacitor, so the
+threshold mismatch of the input devices drops out of the race, and the supply is 1.62 to 1.98 V
+over -40 to 105 C.
+
+```
+             5 kohm                x0..x7, xo                fd0..fd7             win0..win7
+  in0..in7 ---/\/\---+--> input array ------> maximum extractor ------> 8 winner latches --+
+                     |    (8 slices, output      (loads on vc,           (current compare, |
+                     |     path, reference)       followers to f)         lockout, freeze) |
+                     |        ^   ^  vbo                                        ^          |
+                     |        |   +-------------------+                rst, hold|          |
+                     |        | vr, tail bias         |                         |          |
+                     |     bias and vr <-- iref       |            switch drivers <--------+
+                     |                                |              ^    az ref trk boost |
+                     +--> 8:1 selector --> Miller follower --> out   |    lrst frz         |
+                                                                     |                     |
+                              clk, rst_n --> conversion control (saawta_ctrl.sv) <---------+
+                                                 --> code_q[2:0], valid_q, done, code[2:0], valid
+```
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet), simulated by the sign-off
+command's bench runner, `signoff sim signoff/saawta.toml BENCH --corner CORNER`, with the
+conversion control running as RTL in ngspice's d_cosim. The worst corner is named. Rows that
+are not met or not built are listed in `signoff/pending`, which CI prints.
+
+| Row | Limit | Result (schematic) | Worst at | Bench run |
+|---|---|---|---|---|
+| function_typical | each of 8 channels wins | 8 of 8 | tt | `function` |
+| function_corners | each of 8 channels wins | 8 of 8 at every corner | all | `function` |
+| supply_current | at most 600 uA at tt | 424 uA | tt | `function` |
+| decision_time | at most 25 ns | 18.1 ns | ss_hot | `decision` |
+| hundred_cycles | 100 of 100 | 100 | tt | `sequence` |
+| offset_sigma_ch0..7 | at most 2 mV (stretch 1 mV) | 0.82 mV | tt | `mismatch`, 40 seeds |
+| copy_error | at most 15 mV in every seed | 15.9 mV (missed) | ss_cold | `mismatch`, 40 seeds |
+| phase_margin | at least 50 deg | 13.0 deg (missed, extractor loop); follower 57.8 deg | tt | `loop` |
+| startup | first or second conversion right | first | all | `startup` |
+| close_rival (own row) | both orders right | 2 of 2 at every corner | all | `rivals` |
+| near_rival (own row) | both orders right | 2 of 2 at every corner | all | `rivals` |
+| offset_pair_I_J (own rows) | mean and 3 sigma within 9 mV | within 3.7 mV | tt | `mismatch`, 40 seeds |
+| model_agreement, decision_time_model | at most 15 %, 25 ns | not built yet | | |
+| logic_bench, reset_test, route_violations, slack | 0, 0, 0, 0 ns | not built yet | | |
+
+## Set-up
+
+The project needs ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog 13, Python 3 with
+pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the
+machine. signoff runs the benches at the corners of `signoff/saawta.limits.toml` and judges
+every row. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list.
+
+Two commands do all the set-up on a fresh machine:
+
+    make demo     # one conversion sequence at tt: each channel's code and the supply current
+    make check    # the tests, then signoff run signoff/saawta.toml whole, then the pending list
+
+`make sim BENCH=decision CORNER=ss_cold` runs one bench at one corner, and `make benches`
+rewrites the generated conversion benches from `tools/make_benches.py`.
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.62 to 1.98 V |
+| `in0` ... `in7` | analog input | 0.8 to 1.2 V from a 5 kohm source, stable from tick 7 until `done` |
+| `iref` | analog input | 10 uA sunk from the pin into the bias mirror |
+| `out` | analog output | copy of the winning input, 1 pF load, valid from the decision until tick 0 |
+| `clk` | digital input | 160 MHz, 16 ticks a conversion |
+| `rst_n` | digital input | asynchronous reset, active low |
+| `code[2:0]`, `valid` | digital output | live winner code, `valid` high while exactly one latch is set |
+| `code_q[2:0]`, `valid_q`, `done` | digital output | registered result, `valid_q` only for one set latch, `done` one clock wide at tick 1 |
+
+The analog macro (`circuits/saawta.spice`) takes `az`, `ref`, `trk`, `boost`, `lrst` and `frz`
+from the conversion control and returns `win0` ... `win7` to it.
+
+## Conversion sequence
+
+| Tick | Event |
+|---|---|
+| 0 | `trk` opens, the latches reset, the selector opens and `out` holds |
+| 1 | `az`, `ref` and `boost` close (sample phase); `done` pulses with the last result, so the inputs may change |
+| 7 | `az` opens; the drivers open `ref` one gate delay later |
+| 7.5 | `boost` opens and `trk` closes (compare phase) |
+| 9 | the latch reset is released; the first latch to set blocks the others |
+| 14 | `freeze` holds the latches |
+| 15 | `win[7:0]` is registered and encoded into `code_q`; `valid_q` is set only for a one-hot vector |
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one block a file: `wta_slice`, `wta_array`, `wta_extractor`, `wta_latch`, `wta_follower`, `wta_bias`, `wta_drivers` and the macro `saawta` |
+| `rtl/` | the conversion control `saawta_ctrl.sv` and its build fragment |
+| `benches/` | ngspice decks, the mismatch command bench and the loop bench's step-response script |
+| `tools/` | the beta-mismatch tool and the generator of the conversion benches |
+| `tests/` | tests of the project's own measurements and tools, with their inputs in `tests/cases/` |
+| `signoff/` | the configuration, the copy of the locked limits and the pending list |
+| `doc/` | the design review table and the design notes |
