@@ -163,6 +163,8 @@ def decision_bench():
     lines.append("let half = 0.5*v(vdd)[length(v(vdd))-1]")
     for c in conversions:
         begin = start + c * CONVERSION
+        # Preset each figure to 1 us, so a conversion that never decides reads as a failure
+        lines.append(f"let dt_c{c} = 1e-6")
         lines.append(f"meas tran dt_c{c} trig v(xdut.az_n) val=$&half fall=1 td={begin:g}n"
                      f" targ v(valid) val=$&half rise=1 td={begin + 7 * TICK - 1:g}n")
     lines += code_checks(conversions, winners)
@@ -238,7 +240,7 @@ def startup_bench(count=4):
     ramp = 400.0
     release = 500.0
     start = first_tick(release)
-    winners = [2, 2, 5, 1, 6][:count + 1]
+    winners = [2, 5, 1, 6, 3][:count + 1]
     schedule = [levels(1.0, w) for w in winners]
     conversions = list(range(1, count + 1))
     supply = f"vdd vdd 0 pwl(0 0 {ramp:g}n {{vdd}})"
