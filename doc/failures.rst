@@ -50,14 +50,30 @@ The extractor loop has little phase margin
 
 A 0.5 uA step into the winning drain at a clear win (channel 0 at 1.2 V, the rest at 0.8 V)
 rings at about 90 MHz at tt and decays by only a third each period, about 13 deg of phase margin
-(loop bench). The loop crosses where the winning load's gm meets the drain capacitance, near
-1 GHz by hand, and the `vc` node, with nine load gates and the shifter on it, puts its pole well
-below that. Three changes were tried at tt, each on its own. Drain capacitors of 0.3 pF slowed
-the ringing to about 30 ns a period without damping it. Twice the shifter current and a 0.5 pF
-capacitor on `vc` each changed the ringing by less than 10 %. The row stays open. The next
-attempts are a lower loop crossing set by larger drain capacitance together with a `vc` pole moved
-up by the shifter, as the plan's budget describes, and a check of the output path's drain, which
-no follower holds.
+(loop bench). An AC run of the same state, with the top plates held through 1 Mohm and the loop
+broken at the load gates, gave a crossing at 184 MHz and 22 deg. The stage from the winning drain
+to node `f` carries the second pole: the winning follower's gm (0.12 mS) is small beside the
+shifter's (0.4 mS), so once `vc`, with nine load gates on it, stops following `f`, the shifter
+drags `f` down.
+
+Two attempts did not close the row. In the first, twice the shifter current or a 0.5 pF
+capacitor on `vc` changed the ringing by less than 10 %. In the second, a 0.3 pF MIM capacitor on
+every drain moved the crossing to 50 MHz and gave 54 to 73 deg over the four corners in the AC
+run, but the drains then separated so slowly that no latch set within the compare phase (decision
+bench, every corner), so it was taken out. The row stays open with the figures of the loop bench.
+A stable loop at this tail current needs the crossing lowered without slowing the separation,
+for example with a larger follower gm and a smaller `vc` node, and the tail current traded
+against the supply budget.
+
+The latch reference did not follow the follower current
+-------------------------------------------------------
+
+The latch references were set at 0.625 of the nominal follower current of 17.8 uA. The followers
+really share only 10 to 13 uA over the corners, because the 200 um `f` source runs near triode
+and the shifter takes slightly more than its share, so the trip sat at 0.9 to 1.1 of the real
+total and a latch could set only with the whole current. The references are now 7.5 uA, which
+puts the trip at 0.6 to 0.75 of the real total at every corner, above the half that two equal
+bright inputs carry. The trip ratio under mismatch is not measured yet.
 
 Two latches set on the first nanoseconds of the compare phase
 -------------------------------------------------------------
