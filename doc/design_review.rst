@@ -133,7 +133,8 @@ severity, the fix, and the bench or run that covers it. Bench names are those of
        for a few ns and latch too.
      - gives an invalid code
      - The first latch to set blocks the other seven through ``hold = freeze or any``, before the
-       selector and the output path move.
+       selector and the output path move. The latch reset is held until tick 9, because the first
+       nanoseconds of the compare phase could set two latches at once (``doc/failures.rst``).
      - ``rivals`` (row ``close_rival``)
    * - R19
      - The offset rows remove each channel's mean, so an offset common to all seeds (a coupling
@@ -146,8 +147,9 @@ severity, the fix, and the bench or run that covers it. Bench names are those of
      - Two bright inputs 9 mV apart each carry about half of the follower current for a few ns,
        so a latch that trips below half lets both set.
      - gives an invalid code
-     - The latch trips at 0.625 of the total follower current, set by matched mirrors of one
-       bias.
+     - The latch trips when its follower current exceeds a 7.5 uA reference, 0.6 to 0.75 of the
+       real total at the four corners. The trip under mismatch is not measured yet
+       (``signoff/pending``).
      - ``rivals`` (row ``near_rival``)
    * - R21
      - ``done`` at tick 15 told the user to change the inputs while the selector still joined
