@@ -4,32 +4,33 @@
 * bias mirror
 * 10 uA diode, L=1 for output resistance
 xmb ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-* 20 uA tail, wide for low Vdsat under the pair at 0.8 V
-xmt tail ibn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+* 30 uA tail, more pair gm against the mirror's mismatch
+xmt tail ibn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 * 70 uA sink, sets the falling slew on 1.15 pF
 xms out ibn vss vss sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nf=1
 
 * input pair
-* lvt for headroom at 0.8 V, small gate for the 5 kohm source
-xm1 mir fb tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+* lvt for headroom at 0.8 V, 48 um2 and weak inversion for low offset
+xm1 mir fb tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nf=1
 * matched to xm1
-xm2 st1 sel tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+xm2 st1 sel tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nf=1
 
 * mirror load
 * lvt, low V_SG keeps the pair saturated at 1.2 V
-xm3 mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+* L=0.8 in strong inversion for low gm, longer loads st1 through xm5
+xm3 mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.8 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 * matched to xm3
-xm4 st1 mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xm4 st1 mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.8 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 
 * second stage
-* 7 times xm4 at 7 times its current, no systematic offset
-xm5 out st1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58 nf=1
+* 70/15 times xm4 at the same L, no systematic offset
+xm5 out st1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.8 ad=16.24 as=16.24 pd=112.58 ps=112.58 nf=1
 
 * compensation
-* 2.9 kohm, over 1/gm of xm5 to put the zero in the left half plane
-xrz st1 cz vss sky130_fd_pr__res_high_po_0p35 l=2
-* 0.46 pF for 40 MHz with the pair's gm
-xcc cz out sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* 4.2 kohm, over 1/gm of xm5 to put the zero in the left half plane
+xrz st1 cz vss sky130_fd_pr__res_high_po_0p35 l=3.25
+* 1.06 pF, 60 deg at ff_hot with the pair's gm and the st1 pole
+xcc cz out sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
 * local complements
 * small, each drives one gate
