@@ -55,8 +55,11 @@ xiba anyb any vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 
 xipa anyb any vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * selector
-* Opening a gate kicks sel up by 0.1 to 0.2 V through the pfet's channel charge, so out
-* holds the old copy only roughly until the next winner is selected.
+* hold capacitor on sel
+xchold sel vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* 0.4 pF against the pfets' channel charge when a gate opens and the off gates' leakage at ff_hot,
+* which moved the held copy by 0.2 V with sel alone
+
 * lvt for overdrive near 1 V, a few kohm with the pfet
 xsn0 in0 win0 sel vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 * minimum L of the lvt pfet, twice the nfet width
