@@ -218,6 +218,11 @@ end
 * read on vc, whose response is the closed loop's own. The drain's response carries a zero
 * at the vc pole, so its overshoot overstates the ringing.
 echo "maximum extractor loop, channel 0 at 1.2 V and the others at 0.8 V"
+
+* Switch the follower's supply off, so that its open loop sits still in the transients below.
+* Left powered, it makes them twenty times slower.
+alter vdd dc = 0
+alter vhigh dc = 0
 save i(vext) v(ext_x0) v(ext_step) v(ext_x1) v(xextractor.vc) v(xextractor.f) v(ext_vs) v(ext_vr) @m.xarray.xch0.xin.msky130_fd_pr__nfet_01v8_lvt[id] @m.xarray.xout.xin.msky130_fd_pr__nfet_01v8_lvt[id]
 alter gext_step gain = 0
 tran 20p 103n 65n 20p

@@ -3,9 +3,10 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
+
+from wrdata import MeasurementError, column, read_wrdata
 
 DATA = "loop_step.data"
 RESPONSE = "vc_response"
@@ -19,52 +20,6 @@ STEP_FLOOR = 1e-6
 RESPONSE_FLOOR = 1e-6
 BOUND_DAMPING = 1.0
 
-
-class MeasurementError(Exception):
-    pass
-
-
-# waveform data
-
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"no step response in {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasurementError(f"{path} holds fewer than two time points")
-    names = [normalise(name) for name in lines[0]]
-    if len(set(names)) != len(names):
-        raise MeasurementError(f"{path} names a column twice")
-    columns = {name: [] for name in names}
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(names):
-            raise MeasurementError(f"{path}:{number}: {len(words)} values, {len(names)} expected")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number in {' '.join(words)}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path}:{number}: value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    time = columns[names[0]]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasurementError(f"{path}: time does not increase")
-    return columns
-
-
-def normalise(name):
-    name = name.lower()
-    match = re.fullmatch(r"v\((.*)\)", name)
-    return match[1] if match else name
-
-
-def column(data, name):
-    if name not in data:
-        raise MeasurementError(f"no trace {name} in the step response")
-    return data[name]
 
 
 def mean_between(time, values, start, stop):

@@ -237,7 +237,7 @@ def test_missing_file_fails(tmp_path):
     print("script without data")
     done = run_script(tmp_path)
     assert done.returncode == 1
-    assert "no step response in" in done.stderr
+    assert "no simulation data in" in done.stderr
 
 
 def test_garbled_file_fails(tmp_path):

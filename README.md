@@ -26,24 +26,25 @@ over -40 to 105 C.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), simulated by the sign-off
-command's bench runner, `signoff sim signoff/saawta.toml BENCH --corner CORNER`, with the
-conversion control running as RTL in ngspice's d_cosim. The worst corner is named. Rows that
+command's bench runner, `signoff sim signoff/saawta.toml BENCH --corner CORNER`, at each of the
+four corners, with the conversion control running as RTL in ngspice's d_cosim. The worst corner
+is named, and the mismatch rows take 40 fixed seeds at each corner. Rows that
 are not met or not built are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | Result (schematic) | Worst at | Bench run |
 |---|---|---|---|---|
 | function_typical | each of 8 channels wins | 8 of 8 | tt | `function` |
 | function_corners | each of 8 channels wins | 8 of 8 at every corner | all | `function` |
-| supply_current | at most 600 uA at tt | 424 uA | tt | `function` |
-| decision_time | at most 25 ns | 18.1 ns | ss_hot | `decision` |
-| hundred_cycles | 100 of 100 | 100 | tt | `sequence` |
-| offset_sigma_ch0..7 | at most 2 mV (stretch 1 mV) | 0.82 mV | tt | `mismatch`, 40 seeds |
-| copy_error | at most 15 mV in every seed | 15.9 mV (missed) | ss_cold | `mismatch`, 40 seeds |
-| phase_margin | at least 50 deg | 13.0 deg (missed, extractor loop); follower 57.8 deg | tt | `loop` |
+| supply_current | at most 600 uA at tt | 408 uA | tt | `function` |
+| decision_time | at most 25 ns | 17.6 ns | ss_hot | `decision` |
+| hundred_cycles | 100 of 100 | 100 at every corner | all | `sequence` |
+| offset_sigma_ch0..7 | at most 2 mV (stretch 1 mV) | 1.03 mV (stretch missed) | ff_hot | `mismatch`, 40 seeds |
+| copy_error | at most 15 mV in every seed | 8.5 mV | ss_hot | `mismatch`, 40 seeds |
+| phase_margin | at least 50 deg | 13.3 deg (missed, extractor loop); output follower 61 deg | tt | `loop` |
 | startup | first or second conversion right | first | all | `startup` |
 | close_rival (own row) | both orders right | 2 of 2 at every corner | all | `rivals` |
 | near_rival (own row) | both orders right | 2 of 2 at every corner | all | `rivals` |
-| offset_pair_I_J (own rows) | mean and 3 sigma within 9 mV | within 3.7 mV | tt | `mismatch`, 40 seeds |
+| offset_pair_I_J (own rows) | mean and 3 sigma within 9 mV | within 4.5 mV | ff_hot | `mismatch`, 40 seeds |
 | model_agreement, decision_time_model | at most 15 %, 25 ns | not built yet | | |
 | logic_bench, reset_test, route_violations, slack | 0, 0, 0, 0 ns | not built yet | | |
 
