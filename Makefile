@@ -14,7 +14,9 @@ all: rtl
 
 # Run one conversion sequence at the typical corner
 demo: rtl
-	signoff sim $(CONFIG) function --corner tt --out build/demo | grep -E "code_ch|channels_won|supply_current"
+	signoff sim $(CONFIG) function --corner tt --out build/demo > build/demo.log
+	@grep -hE "^(code_ch[0-7]|channels_won|supply_current) = " build/demo/spec/function/tt/run.log
+	@tail -n 1 build/demo.log
 
 # Run one bench at one corner
 sim: rtl

@@ -38,7 +38,8 @@ xr_down vr_set vss vss sky130_fd_pr__res_high_po_0p35 l=224
 
 * vr buffer, unity gain
 xbuf_tail buf_tail iref vss vss sky130_fd_pr__nfet_01v8 w=27 l=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 nf=1
-* 20 uA, to recover from the bottom plates' kick within the sample phase
+* 20 uA. vr need not settle within a sample phase, because its error at the sampling
+* instant is common to every slice
 xbuf_inp buf_mirror vr_set buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 xbuf_inn vr vr buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 xbuf_mirror buf_mirror buf_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1

@@ -27,7 +27,8 @@ xfol7 fd7 x7 f vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.
 
 * source into f, ten bias units
 xfsrc f vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.6 ps=400.6 nf=1
-* 44 uA, wide for a low saturation voltage; the followers share 17.8 uA after the shifter's 26.7 uA
+* 44 uA nominal, wide for a low saturation voltage. It runs near triode, so the followers
+* share 10 to 13 uA after the shifter's 27 uA, not the nominal 17.8 uA
 
 * shifter from f to vc and its sink, six bias units
 xshift vc vc f vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.6 ps=128.6 nf=1

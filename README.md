@@ -25,11 +25,12 @@ over -40 to 105 C.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated by the sign-off
-command's bench runner, `signoff sim signoff/saawta.toml BENCH --corner CORNER`, at each of the
-four corners, with the conversion control running as RTL in ngspice's d_cosim. The worst corner
-is named, and the mismatch rows take 40 fixed seeds at each corner. Rows that
-are not met or not built are listed in `signoff/pending`, which CI prints.
+Every figure below comes from the schematic (no block is drawn yet), from one whole run of
+`signoff run signoff/saawta.toml` as CI makes it (`make check` on a fresh clone, 18 minutes on
+8 cores, verdict SIGNOFF OPEN). Each bench runs at the four corners of the limits file with the
+conversion control as RTL in ngspice's d_cosim, and the mismatch rows take 40 fixed seeds at each
+corner. The worst corner is named. Rows that are not met or not built are listed in
+`signoff/pending`, which CI prints.
 
 | Row | Limit | Result (schematic) | Worst at | Bench run |
 |---|---|---|---|---|
@@ -38,13 +39,13 @@ are not met or not built are listed in `signoff/pending`, which CI prints.
 | supply_current | at most 600 uA at tt | 408 uA | tt | `function` |
 | decision_time | at most 25 ns | 17.6 ns | ss_hot | `decision` |
 | hundred_cycles | 100 of 100 | 100 at every corner | all | `sequence` |
-| offset_sigma_ch0..7 | at most 2 mV (stretch 1 mV) | 1.03 mV (stretch missed) | ff_hot | `mismatch`, 40 seeds |
-| copy_error | at most 15 mV in every seed | 8.5 mV | ss_hot | `mismatch`, 40 seeds |
-| phase_margin | at least 50 deg | 13.3 deg (missed, extractor loop); output follower 61 deg | tt | `loop` |
+| offset_sigma_ch0..7 | at most 2 mV (stretch 1 mV) | 1.04 mV (stretch missed on channel 4) | ff_hot | `mismatch`, 40 seeds |
+| copy_error | at most 15 mV in every seed | 7.8 mV | ss_hot | `mismatch`, 40 seeds |
+| phase_margin | at least 50 deg | 13.3 deg (missed, extractor loop, 13 to 25 deg over the corners); output follower 61 deg or more | tt | `loop` |
 | startup | first or second conversion right | first | all | `startup` |
 | close_rival (own row) | both orders right | 2 of 2 at every corner | all | `rivals` |
 | near_rival (own row) | both orders right | 2 of 2 at every corner | all | `rivals` |
-| offset_pair_I_J (own rows) | mean and 3 sigma within 9 mV | within 4.5 mV | ff_hot | `mismatch`, 40 seeds |
+| offset_pair_I_J (own rows) | mean and 3 sigma within 9 mV | within 4.4 mV | ff_hot | `mismatch`, 40 seeds |
 | model_agreement, decision_time_model | at most 15 %, 25 ns | not built yet | | |
 | logic_bench, reset_test, route_violations, slack | 0, 0, 0, 0 ns | not built yet | | |
 
