@@ -46,6 +46,6 @@ xbuf_mirror buf_mirror buf_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.
 xbuf_load vr buf_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 * lvt pair, vr falls to 0.75 V at ss_cold
 xvr_decap vr vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54
-* 5.9 pF against 5.7 pF of switched bottom plates
+* 5.9 pF against the 4.7 pF of the nine bottom plates that switch
 
 .ends wta_bias

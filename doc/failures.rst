@@ -38,7 +38,7 @@ Slow `vc` rings at the start of the compare phase
 -------------------------------------------------
 
 When the tail falls from 4.5 ib to ib, every load must drop from ib/2 to about ib/9, so `vc` must
-rise by 0.1 to 0.15 V. Only the follower share of the `f` source current (8.9 uA at first)
+rise by 0.1 to 0.15 V. Only the follower share of the `f` source current (8.9 uA nominal at first)
 charges `vc`, which carried 1.4 pF of load gates, so `vc` took 20 ns to move and overshot, and the
 drains rang at about 60 MHz. Doubling the follower current to 17.8 uA and the shifter current to
 26.7 uA, with loads of 9 um2 instead of 16 um2, cut the time to a 0.15 V separation from 13 ns to

@@ -41,7 +41,7 @@ corner. The worst corner is named. Rows that are not met or not built are listed
 | hundred_cycles | 100 of 100 | 100 at every corner | all | `sequence` |
 | offset_sigma_ch0..7 | at most 2 mV (stretch 1 mV) | 1.04 mV (stretch missed on channel 4) | ff_hot | `mismatch`, 40 seeds |
 | copy_error | at most 15 mV in every seed | 7.8 mV | ss_hot | `mismatch`, 40 seeds |
-| phase_margin | at least 50 deg | 13.3 deg (missed, extractor loop, 13 to 25 deg over the corners); output follower 61 deg or more | tt | `loop` |
+| phase_margin | at least 50 deg | 13.3 deg (missed, extractor loop, 13 to 25 deg over the corners); output follower 63.6 deg or more (ff_hot) | tt | `loop` |
 | startup | first or second conversion right | first | all | `startup` |
 | close_rival (own row) | both orders right | 2 of 2 at every corner | all | `rivals` |
 | near_rival (own row) | both orders right | 2 of 2 at every corner | all | `rivals` |
