@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 include rtl/rtl.mk
 
-.PHONY: all demo sim test check benches clean
+.PHONY: all demo sim test check benches layout layout-plot clean
 
 all: rtl
 
@@ -30,8 +30,20 @@ test:
 benches:
 	$(PYTHON) tools/make_benches.py
 
+# Draw the input array with the kit's device generators
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/wta_array.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/wta_array.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/wta_array.gds || { tail -n 20 build/layout/magic.log; exit 1; }
+
+# Redraw the layout picture in doc/
+layout-plot: layout
+	$(PYTHON_EXE) doc/wta_array_layout.py build/layout/wta_array.gds doc/wta_array_layout.png
+
 # Run the tests, then the whole sign-off, then list what is still open
-check: rtl test
+check: rtl test layout
 	@status=0; signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
