@@ -85,9 +85,20 @@ rext_trk ext_trk_source ext_trk 1k
 rext_lrst ext_lrst_source ext_lrst 1k
 rext_frz ext_frz_source ext_frz 1k
 
-* current step into the winner's drain, 0.5 uA after 30 ns of compare
-vext_step ext_step 0 pwl(0 0 72.9n 0 73.1n 0.5)
-gext_step ext_x0 0 ext_step 0 1u
+* Loop-gain probe between the winner's drain and its follower gates, where every path of
+* the loop passes: a series voltage and a shunt current, each eleven tones from 20 to 300 MHz
+* (multiples of 20 MHz, so a 50 ns window holds whole periods), faded in from 73 ns
+.func fade(t) {min(1, max(0, (t - 73n)/5n))}
+.func tones(t) {fade(t)*(sin(2*pi*20e6*t) + sin(2*pi*40e6*t - 0.29) + sin(2*pi*60e6*t - 1.14)
++ + sin(2*pi*80e6*t - 2.57) + sin(2*pi*100e6*t - 4.57) + sin(2*pi*120e6*t - 7.14)
++ + sin(2*pi*140e6*t - 10.28) + sin(2*pi*160e6*t - 14.0) + sin(2*pi*200e6*t - 18.28)
++ + sin(2*pi*240e6*t - 23.14) + sin(2*pi*300e6*t - 28.56))}
+vext_voltage_amplitude ext_voltage_amplitude 0 0
+vext_current_amplitude ext_current_amplitude 0 0
+bext_tone ext_tone 0 v = tones(time)
+vext_meter ext_x0 ext_probe 0
+bext_voltage ext_probe ext_g0 v = v(ext_voltage_amplitude)*v(ext_tone)
+bext_current 0 ext_g0 i = v(ext_current_amplitude)*v(ext_tone)
 
 xdrivers ext_vdd 0 ext_az ext_ref ext_trk ext_boost ext_lrst ext_frz
 + ext_fw0 ext_fw1 ext_fw2 ext_fw3 ext_fw4 ext_fw5 ext_fw6 ext_fw7
@@ -95,7 +106,8 @@ xdrivers ext_vdd 0 ext_az ext_ref ext_trk ext_boost ext_lrst ext_frz
 xarray ext_vdd 0 ext_in0 ext_in1 ext_in2 ext_in3 ext_in4 ext_in5 ext_in6 ext_in7 ext_vbo ext_vr
 + ext_x0 ext_x1 ext_x2 ext_x3 ext_x4 ext_x5 ext_x6 ext_x7 ext_xo ext_xr ext_vs ext_iref
 + ext_az_n ext_az_p ext_ref_n ext_ref_p ext_trk_n ext_trk_p ext_bst wta_array
-xextractor ext_vdd 0 ext_x0 ext_x1 ext_x2 ext_x3 ext_x4 ext_x5 ext_x6 ext_x7 ext_xo ext_iref ext_vbp
+xextractor ext_vdd 0 ext_x0 ext_x1 ext_x2 ext_x3 ext_x4 ext_x5 ext_x6 ext_x7 ext_xo
++ ext_g0 ext_x1 ext_x2 ext_x3 ext_x4 ext_x5 ext_x6 ext_x7 ext_vbp
 + ext_fd0 ext_fd1 ext_fd2 ext_fd3 ext_fd4 ext_fd5 ext_fd6 ext_fd7 wta_extractor
 xbias ext_vdd 0 ext_iref ext_xr ext_vbp ext_ibn ext_ir0 ext_ir1 ext_ir2 ext_ir3 ext_ir4 ext_ir5 ext_ir6 ext_ir7
 + ext_vr wta_bias
@@ -111,15 +123,6 @@ xlatch6 ext_vdd 0 ext_fd6 ext_ir6 ext_rst ext_hold ext_fw6 wta_latch
 xlatch7 ext_vdd 0 ext_fd7 ext_ir7 ext_rst ext_hold ext_fw7 wta_latch
 
 * wire loads as in the macro
-cext_az_n ext_az_n 0 50f
-cext_az_p ext_az_p 0 50f
-cext_ref_n ext_ref_n 0 50f
-cext_ref_p ext_ref_p 0 50f
-cext_trk_n ext_trk_n 0 50f
-cext_trk_p ext_trk_p 0 50f
-cext_bst ext_bst 0 50f
-cext_vr ext_vr 0 50f
-cext_vbn ext_iref 0 50f
 cext_vbo ext_vbo 0 20f
 cext_x0 ext_x0 0 10f
 cext_x1 ext_x1 0 10f
@@ -213,48 +216,54 @@ end
 
 * maximum extractor loop
 
-* The compare phase rings and drifts for far longer than the step's own response, so
-* run it once without the step and subtract that run from the stepped one. The margin is
-* read on vc, whose response is the closed loop's own. The drain's response carries a zero
-* at the vc pole, so its overshoot overstates the ringing.
+* Tian's loop gain from the transient's own compare state, where the top plates float as
+* in the macro: one run without injection, one with the series voltage and one with the
+* shunt current, each less the first. benches/loop_step.py takes each tone's phasors.
 echo "maximum extractor loop, channel 0 at 1.2 V and the others at 0.8 V"
 
 * Switch the follower's supply off, so that its open loop sits still in the transients below.
 * Left powered, it makes them twenty times slower.
 alter vdd dc = 0
 alter vhigh dc = 0
-save i(vext) v(ext_x0) v(ext_step) v(ext_x1) v(xextractor.vc) v(xextractor.f) v(ext_vs) v(ext_vr) @m.xarray.xch0.xin.msky130_fd_pr__nfet_01v8_lvt[id] @m.xarray.xout.xin.msky130_fd_pr__nfet_01v8_lvt[id]
-alter gext_step gain = 0
-tran 20p 103n 65n 20p
+save i(vext) v(ext_x0) v(ext_x1) v(ext_g0) v(ext_tone) i(vext_meter) v(xextractor.vc) v(xextractor.f) v(ext_vs) v(ext_vr) @m.xextractor.xload0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xextractor.xloado.msky130_fd_pr__pfet_01v8_lvt[id]
+tran 20p 150.1n 65n 20p
 
-* print the operating point at the step
+* print the operating point before the injection
 meas tran extractor_x0 find v(ext_x0) at = 72.9n
 meas tran extractor_x1 find v(ext_x1) at = 72.9n
 meas tran extractor_vc find v(xextractor.vc) at = 72.9n
 meas tran extractor_f find v(xextractor.f) at = 72.9n
 meas tran extractor_vs find v(ext_vs) at = 72.9n
 meas tran extractor_vr find v(ext_vr) at = 72.9n
-meas tran extractor_winner_id find @m.xarray.xch0.xin.msky130_fd_pr__nfet_01v8_lvt[id] at = 72.9n
-meas tran extractor_output_path_id find @m.xarray.xout.xin.msky130_fd_pr__nfet_01v8_lvt[id] at = 72.9n
+* path currents from the extractor loads, because the array is probed by node only
+meas tran extractor_winner_id find @m.xextractor.xload0.msky130_fd_pr__pfet_01v8_lvt[id] at = 72.9n
+meas tran extractor_output_path_id find @m.xextractor.xloado.msky130_fd_pr__pfet_01v8_lvt[id] at = 72.9n
 meas tran extractor_supply avg i(vext) from = 66n to = 72.9n
 let extractor_winner_ua = extractor_winner_id * 1e6
 let extractor_output_path_ua = extractor_output_path_id * 1e6
 let extractor_supply_ua = -extractor_supply * 1e6
 print extractor_winner_ua extractor_output_path_ua extractor_supply_ua
 
-* resample both runs on one 20 ps grid
-linearize v(ext_x0) v(xextractor.vc) v(ext_step)
+* resample the three runs on one 20 ps grid
+linearize v(ext_g0) i(vext_meter) v(ext_tone)
 set reference = $curplot
-alter gext_step gain = 1u
-tran 20p 103n 65n 20p
-linearize v(ext_x0) v(xextractor.vc) v(ext_step)
+alter vext_voltage_amplitude dc = 0.3m
+tran 20p 150.1n 65n 20p
+linearize v(ext_g0) i(vext_meter) v(ext_tone)
+set voltage_run = $curplot
+alter vext_voltage_amplitude dc = 0
+alter vext_current_amplitude dc = 20n
+tran 20p 150.1n 65n 20p
+linearize v(ext_g0) i(vext_meter) v(ext_tone)
 
-* record the difference for benches/loop_step.py
-let vc_response = v(xextractor.vc) - {$reference}.v(xextractor.vc)
-let x0_response = v(ext_x0) - {$reference}.v(ext_x0)
+* record the injections and responses for benches/loop_step.py
+let injected_voltage = 0.3m * v(ext_tone)
+let voltage_response = {$voltage_run}.v(ext_g0) - {$reference}.v(ext_g0)
+let injected_current = 20n * v(ext_tone)
+let current_response = i(vext_meter) - {$reference}.i(vext_meter)
 set wr_singlescale
 set wr_vecnames
-wrdata loop_step.data vc_response x0_response v(ext_step)
+wrdata loop_step.data injected_voltage voltage_response injected_current current_response
 
 .endc
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""saawta extractor loop phase margin from a step response"""
+"""saawta extractor loop phase margin from multi-tone injections (Tian's method)"""
 
+import cmath
 import math
 import os
 import sys
@@ -9,139 +10,112 @@ from pathlib import Path
 from wrdata import MeasurementError, column, read_wrdata
 
 DATA = "loop_step.data"
-RESPONSE = "vc_response"
-STEP = "ext_step"
+INJECTED_VOLTAGE = "injected_voltage"
+VOLTAGE_RESPONSE = "voltage_response"
+INJECTED_CURRENT = "injected_current"
+CURRENT_RESPONSE = "current_response"
 
-BASELINE_WINDOW = 1e-9
-FINAL_FRACTION = 0.2
-SETTLING_BAND = 0.02
-OVERSHOOT_FLOOR = 0.1
-STEP_FLOOR = 1e-6
-RESPONSE_FLOOR = 1e-6
-BOUND_DAMPING = 1.0
-
+WINDOW = 50e-9
+MAX_FREQUENCY = 1e9
+TONE_SHARE = 0.1
+MIN_TONES = 3
 
 
-def mean_between(time, values, start, stop):
-    chosen = [value for moment, value in zip(time, values) if start <= moment <= stop]
-    if not chosen:
-        raise MeasurementError(f"no samples between {start:g} and {stop:g}")
-    return sum(chosen) / len(chosen)
+# phasors
+
+def analysis_window(time):
+    """Indices of the last WINDOW of the record, on its own uniform grid."""
+    if len(time) < 3:
+        raise MeasurementError("the record is too short")
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    count = int(round(WINDOW / step))
+    if count < 8 or count > len(time):
+        raise MeasurementError(f"the record holds less than the {WINDOW * 1e9:g} ns window")
+    first = len(time) - count
+    for earlier, later in zip(time[first:], time[first + 1:]):
+        if abs(later - earlier - step) > 0.01 * step:
+            raise MeasurementError("the record is not on a uniform time grid")
+    return first, count, step
 
 
-# step response
-
-def find_step(time, stimulus):
-    """Midpoint crossing of the step node and the last time before it that the node was still at rest."""
-    initial, final = stimulus[0], stimulus[-1]
-    span = final - initial
-    if abs(span) < STEP_FLOOR:
-        raise MeasurementError("no step found on the step node")
-    level = [(value - initial) / span for value in stimulus]
-    crossing = None
-    for index in range(len(time) - 1):
-        if level[index] < 0.5 <= level[index + 1]:
-            share = (0.5 - level[index]) / (level[index + 1] - level[index])
-            crossing = time[index] + share * (time[index + 1] - time[index])
-            break
-    if crossing is None:
-        raise MeasurementError("no step found on the step node")
-    rest = time[0]
-    for moment, value in zip(time, level):
-        if moment >= crossing:
-            break
-        if abs(value) <= 0.01:
-            rest = moment
-    return crossing, rest
+def phasor(values, first, count, bin_index):
+    """Complex amplitude of one DFT bin of the window."""
+    total = 0j
+    for offset in range(count):
+        total += values[first + offset] * cmath.exp(-2j * math.pi * bin_index * offset / count)
+    return 2 * total / count
 
 
-def analyse(time, response, stimulus):
-    """Overshoot in percent, settling time in s and the step's levels of one recorded step response."""
-    step_time, rest = find_step(time, stimulus)
-    if rest - time[0] < BASELINE_WINDOW / 2:
-        raise MeasurementError("the record holds no baseline before the step")
-    baseline = mean_between(time, response, rest - BASELINE_WINDOW, rest)
-    final_start = step_time + (1 - FINAL_FRACTION) * (time[-1] - step_time)
-    final = mean_between(time, response, final_start, time[-1])
-    height = final - baseline
-    if abs(height) < RESPONSE_FLOOR:
-        raise MeasurementError(f"the response moves by {height:.3g} only, so no step reached it")
+def tones(injected, first, count, step):
+    """Bins of the window that carry the injected tones."""
+    top = min(count // 2 - 1, int(MAX_FREQUENCY * count * step))
+    amplitudes = [abs(phasor(injected, first, count, k)) for k in range(1, top + 1)]
+    if not amplitudes or max(amplitudes) <= 0:
+        raise MeasurementError("no tone found in the injected signal")
+    floor = TONE_SHARE * max(amplitudes)
+    found = [k for k, amplitude in zip(range(1, top + 1), amplitudes) if amplitude >= floor]
+    if len(found) < MIN_TONES:
+        raise MeasurementError(f"only {len(found)} tones found in the injected signal")
+    return found
 
-    # Normalise so that the step rises from 0 to 1, whatever its sign
-    after = [(moment, (value - baseline) / height) for moment, value in zip(time, response)
-             if moment >= step_time]
-    peak = max(value for _, value in after)
-    overshoot = max(0.0, peak - 1) * 100
 
-    outside = [moment for moment, value in after if abs(value - 1) > SETTLING_BAND]
-    settled = outside[-1] if outside else step_time
-    result = {"step_time": step_time, "baseline": baseline, "final": final, "peak": peak,
-              "overshoot": overshoot, "settling": settled - step_time}
-    if settled >= final_start:
-        # Take the damping from the decay of the ringing instead of its final value
-        result["overshoot"] = decay(after)
-        result["settling"] = None
+# loop gain
+
+def loop_gain(voltage_ratio, current_ratio):
+    """Tian's loop gain from the load-side voltage over the series injection and the
+    driver-to-load probe current over the shunt injection."""
+    share = -current_ratio / (1 + current_ratio)
+    denominator = voltage_ratio * (share + 1) - 1
+    if abs(denominator) < 1e-15:
+        raise MeasurementError("the two injections give no loop gain")
+    return (-(voltage_ratio + 1) * share - voltage_ratio) / denominator
+
+
+def measure(time, injected_voltage, voltage_response, injected_current, current_response):
+    """Frequency (Hz) and loop gain of each tone."""
+    first, count, step = analysis_window(time)
+    bins = tones(injected_voltage, first, count, step)
+    result = []
+    for k in bins:
+        voltage = phasor(injected_voltage, first, count, k)
+        current = phasor(injected_current, first, count, k)
+        if abs(voltage) == 0 or abs(current) == 0:
+            raise MeasurementError(f"tone {k} is missing from one injection")
+        voltage_ratio = phasor(voltage_response, first, count, k) / voltage
+        current_ratio = phasor(current_response, first, count, k) / current
+        result.append((k / (count * step), loop_gain(voltage_ratio, current_ratio)))
     return result
 
 
-def decay(after):
-    """Ratio of successive half-cycle swings, in percent, from the first three extrema of a ringing
-    response; its centre is extrapolated, so it needs no settled final value."""
-    values = [value for _, value in after]
-    extrema = [values[index] for index in range(1, len(values) - 1)
-               if (values[index] - values[index - 1]) * (values[index + 1] - values[index]) < 0]
-    if len(extrema) < 3:
-        raise MeasurementError("the response neither settles nor rings three times in the window")
-    first, second, third = extrema[:3]
-    curvature = first + third - 2 * second
-    if abs(curvature) < 1e-12:
-        raise MeasurementError("the ringing of the response has no centre")
-    centre = (first * third - second ** 2) / curvature
-    if abs(first - centre) < 1e-12:
-        raise MeasurementError("the ringing of the response has no swing")
-    ratio = (centre - second) / (first - centre)
-    if ratio <= 0:
-        raise MeasurementError("the extrema of the response do not alternate about a centre")
-    return ratio * 100
-
-
-def damping(overshoot):
-    """Damping ratio of a second-order loop whose step overshoots by this many percent."""
-    if overshoot <= 0:
-        return BOUND_DAMPING
-    if overshoot >= 100:
-        return 0.0
-    logarithm = math.log(overshoot / 100)
-    return -logarithm / math.sqrt(math.pi ** 2 + logarithm ** 2)
-
-
-def phase_margin(zeta):
-    """Phase margin in degrees of a second-order loop with damping ratio zeta."""
-    root = math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)
-    return math.degrees(math.atan(2 * zeta / root))
-
-
-def figures(result):
-    """Printed figures, and a note when the margin is a limit of the second-order model."""
-    overshoot = result["overshoot"]
-    note = None
-    if overshoot < OVERSHOOT_FLOOR:
-        zeta = BOUND_DAMPING
-        note = ("the step does not overshoot, so phase_margin is the second-order bound "
-                f"for a damping ratio of {BOUND_DAMPING:g}")
-    else:
-        zeta = damping(overshoot)
-        if overshoot >= 100:
-            note = "the step overshoots by more than any second-order loop can, so phase_margin is 0"
-    values = {"extractor_overshoot": overshoot}
-    if result["settling"] is None:
-        note = (note + "; " if note else "") + ("the step does not settle in the window, so the "
-                                                "overshoot is the decay of its ringing")
-    else:
-        values["extractor_settling_ns"] = result["settling"] * 1e9
-    values["extractor_damping"] = zeta
-    values["phase_margin"] = phase_margin(zeta)
-    return values, note
+def margin(points):
+    """Crossing frequency (Hz), gain (dB) at the lowest tone and phase margin (deg)."""
+    frequencies = [frequency for frequency, _ in points]
+    gains = [abs(value) for _, value in points]
+    if min(gains) <= 0:
+        raise MeasurementError("a tone has no loop gain")
+    phases = []
+    for _, value in points:
+        phase = math.degrees(cmath.phase(value))
+        if phases:
+            phase += 360 * round((phases[-1] - phase) / 360)
+        phases.append(phase)
+    if not -180 < phases[0] < 30:
+        raise MeasurementError(f"the loop gain has phase {phases[0]:.0f} deg at the lowest tone, "
+                               "so the feedback is positive")
+    if gains[0] <= 1:
+        raise MeasurementError(f"the loop gain is {gains[0]:.3g} at the lowest tone, below 1")
+    crossing = None
+    for index in range(len(points) - 1):
+        if gains[index] >= 1 > gains[index + 1]:
+            crossing = index
+    if crossing is None:
+        raise MeasurementError("the loop gain does not fall below 1 within the tones")
+    low, high = crossing, crossing + 1
+    share = math.log(gains[low]) / (math.log(gains[low]) - math.log(gains[high]))
+    frequency = math.exp(math.log(frequencies[low])
+                         + share * (math.log(frequencies[high]) - math.log(frequencies[low])))
+    phase = phases[low] + share * (phases[high] - phases[low])
+    return frequency, 20 * math.log10(gains[0]), 180 + phase
 
 
 # run
@@ -154,15 +128,15 @@ def main():
     print(f"loop_step: reading {path}", flush=True)
     data = read_wrdata(path)
     time = data[next(iter(data))]
-    result = analyse(time, column(data, RESPONSE), column(data, STEP))
-    print(f"loop_step: step at {result['step_time'] * 1e9:.3f} ns, {RESPONSE} from "
-          f"{result['baseline']:.6f} V to {result['final']:.6f} V", flush=True)
-
-    values, note = figures(result)
-    if note:
-        print(f"note: {note}")
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    points = measure(time, column(data, INJECTED_VOLTAGE), column(data, VOLTAGE_RESPONSE),
+                     column(data, INJECTED_CURRENT), column(data, CURRENT_RESPONSE))
+    for frequency, value in points:
+        print(f"loop_step: {frequency / 1e6:6.1f} MHz  |T| {abs(value):9.4g}  "
+              f"phase {math.degrees(cmath.phase(value)):7.1f} deg", flush=True)
+    crossing, gain, phase_margin = margin(points)
+    print(f"extractor_crossing_mhz = {crossing / 1e6:.4g}")
+    print(f"extractor_low_gain_db = {gain:.4g}")
+    print(f"phase_margin = {phase_margin:.4g}")
 
 
 if __name__ == "__main__":

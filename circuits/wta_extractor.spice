@@ -1,38 +1,76 @@
 * Current-mode maximum extractor
 
-.subckt wta_extractor vdd vss x0 x1 x2 x3 x4 x5 x6 x7 xo vbn vbp fd0 fd1 fd2 fd3 fd4 fd5 fd6 fd7
+.subckt wta_extractor vdd vss x0 x1 x2 x3 x4 x5 x6 x7 xo g0 g1 g2 g3 g4 g5 g6 g7 vbp
++ fd0 fd1 fd2 fd3 fd4 fd5 fd6 fd7
 
 * loads on vc, one a path
-xload0 x0 vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-xload1 x1 vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-xload2 x2 vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-xload3 x3 vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-xload4 x4 vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-xload5 x5 vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-xload6 x6 vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-xload7 x7 vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-xloado xo vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-* L 0.75 keeps V_SG high enough at ff_hot, W 12 for the tails at ss_cold, 9 um2 of gate each on vc
+xload0 x0 vc s0 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xload1 x1 vc s1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xload2 x2 vc s2 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xload3 x3 vc s3 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xload4 x4 vc s4 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xload5 x5 vc s5 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xload6 x6 vc s6 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xload7 x7 vc s7 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xloado xo vc so vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+* matched to the reference path's load, which sets vr; 9 um2 of gate each on vc
 
-* followers from the drains to f, lowest drain wins
-xfol0 fd0 x0 f vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
-xfol1 fd1 x1 f vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
-xfol2 fd2 x2 f vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
-xfol3 fd3 x3 f vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
-xfol4 fd4 x4 f vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
-xfol5 fd5 x5 f vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
-xfol6 fd6 x6 f vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
-xfol7 fd7 x7 f vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
-* shortest L for the lowest V_SG, 0.44 uA/um while sampling like the shifter
+* load degeneration, 8 kohm
+xdeg0 vdd s0 vss sky130_fd_pr__res_high_po_0p35 l=8.6
+xdeg1 vdd s1 vss sky130_fd_pr__res_high_po_0p35 l=8.6
+xdeg2 vdd s2 vss sky130_fd_pr__res_high_po_0p35 l=8.6
+xdeg3 vdd s3 vss sky130_fd_pr__res_high_po_0p35 l=8.6
+xdeg4 vdd s4 vss sky130_fd_pr__res_high_po_0p35 l=8.6
+xdeg5 vdd s5 vss sky130_fd_pr__res_high_po_0p35 l=8.6
+xdeg6 vdd s6 vss sky130_fd_pr__res_high_po_0p35 l=8.6
+xdeg7 vdd s7 vss sky130_fd_pr__res_high_po_0p35 l=8.6
+xdego vdd so vss sky130_fd_pr__res_high_po_0p35 l=8.6
+* Divides the load gm by about 2.4, so the loop crosses near 100 MHz with no added drain
+* capacitance.
+* Its drop (0.16 V at ib/2) lowers the sampled drain and comes out of the tail headroom.
 
-* source into f, ten bias units
-xfsrc f vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.6 ps=400.6 nf=1
-* 44 uA nominal, wide for a low saturation voltage. It runs near triode, so the followers
-* share 10 to 13 uA after the shifter's 27 uA, not the nominal 17.8 uA
+* followers from the follower gates to f, lowest drain wins; each latch gets half
+xfol0 fd0 g0 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xfol1 fd1 g1 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xfol2 fd2 g2 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xfol3 fd3 g3 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xfol4 fd4 g4 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xfol5 fd5 g5 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xfol6 fd6 g6 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xfol7 fd7 g7 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+* shortest L for the lowest V_SG, weak inversion while sampling; W 8 for a tight split
+* between the two halves under mismatch
 
-* shifter from f to vc and its sink, six bias units
-xshift vc vc f vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.6 ps=128.6 nf=1
-xsink vc vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 nf=1
-* wide, so f stays 0.1 V under the supply at ff_hot; its current sets the vc pole
+* second half of each follower, into the tracking sink
+xdump0 sum g0 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xdump1 sum g1 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xdump2 sum g2 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xdump3 sum g3 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xdump4 sum g4 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xdump5 sum g5 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xdump6 sum g6 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xdump7 sum g7 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+* matched to the latch half
+
+* source into f
+xfsrc f vbp vdd vdd sky130_fd_pr__pfet_01v8 w=116 l=0.5 ad=33.64 as=33.64 pd=232.58 ps=232.58 nf=1
+* about 65 uA at tt; L 0.5 keeps its gate charge off f, where a 200 um device at L 1 set the second pole
+
+* shifter from f to vc
+xshift vc vc f vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
+* about 40 uA, near twice the followers' sampling density, so the sampled drain sits about 20 mV above vc
+
+* tracking sink, five times the followers' second half
+xsum sum sum vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+xsink vc sum vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.4 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
+* A change of the winner's follower current reaches vc through this mirror without waiting for
+* f, so vc follows the winning drain with a pole near gm_shift over the load gates. Its ratio
+* sets the followers' share of the f source, so it is sized for mismatch (L 0.4). At L 0.3 and
+* half the area, 2 of 8 seeds at ff_hot left the winner's latch current under its reference.
+
+* fixed source into vc
+xfix vc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58 nf=1
+* about 25 uA, so the mirror can run at 2.5 times the follower current, which brings its gm
+* near the shifter's
 
 .ends wta_extractor

@@ -1,5 +1,6 @@
-"""Tests of the extractor loop's step-response measurement"""
+"""Tests of the extractor loop's phase-margin measurement"""
 
+import cmath
 import math
 import os
 import shutil
@@ -16,53 +17,86 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_step  # noqa: E402
 
-NATURAL = 2 * math.pi * 200e6
-STEP_TIME = 40e-9
-EDGE = 0.2e-9
-WINDOW = 30e-9
-SAMPLE = 20e-12
-BASELINE = 1.234
-HEIGHT = -1.5e-3
+STEP = 20e-12
+START = 65e-9
+STOP = 150.1e-9
+TONES = [20e6, 40e6, 60e6, 80e6, 100e6, 120e6, 140e6, 160e6, 200e6, 240e6, 300e6]
+VOLTAGE = 0.3e-3
+CURRENT = 20e-9
 
 
-def second_order(zeta, t):
-    """Unit step response of a second-order loop, t from the step."""
-    if t <= 0:
-        return 0.0
-    w = NATURAL
-    if zeta < 1:
-        damped = w * math.sqrt(1 - zeta ** 2)
-        return 1 - math.exp(-zeta * w * t) / math.sqrt(1 - zeta ** 2) * math.sin(damped * t + math.acos(zeta))
-    if zeta == 1:
-        return 1 - (1 + w * t) * math.exp(-w * t)
-    root = math.sqrt(zeta ** 2 - 1)
-    fast, slow = -w * (zeta + root), -w * (zeta - root)
-    return 1 - (fast * math.exp(slow * t) - slow * math.exp(fast * t)) / (fast - slow)
+class Loop:
+    """A transconductance g/(1 + s/pole) from the load side x into the driver side a, each
+    side an RC to ground; the loop gain is g Z_a Z_x / (Z_a + Z_x)."""
+
+    def __init__(self, g, pole, driver=(50e3, 100e-15), load=(1e6, 50e-15)):
+        self.g, self.pole, self.driver, self.load = g, pole, driver, load
+
+    def impedances(self, frequency):
+        s = 2j * math.pi * frequency
+        z_a = self.driver[0] / (1 + s * self.driver[0] * self.driver[1])
+        z_x = self.load[0] / (1 + s * self.load[0] * self.load[1])
+        return s, z_a, z_x, self.g / (1 + s / (2 * math.pi * self.pole))
+
+    def gain(self, frequency):
+        _, z_a, z_x, g = self.impedances(frequency)
+        return g * z_a * z_x / (z_a + z_x)
+
+    def voltage_ratio(self, frequency):
+        """Load-side voltage over the series voltage v(a) - v(x)."""
+        _, z_a, z_x, g = self.impedances(frequency)
+        return -1 / (z_a * (g + 1 / z_a + 1 / z_x))
+
+    def current_ratio(self, frequency):
+        """Probe current from a to x over the current injected into x."""
+        _, z_a, z_x, g = self.impedances(frequency)
+        return -(g + 1 / z_a) / (g + 1 / z_a + 1 / z_x)
+
+    def margin(self):
+        """Exact crossing and phase margin, by bisection on |T|."""
+        low, high = 1e6, 1e10
+        for _ in range(200):
+            middle = math.sqrt(low * high)
+            if abs(self.gain(middle)) > 1:
+                low = middle
+            else:
+                high = middle
+        return low, 180 + math.degrees(cmath.phase(self.gain(low)))
 
 
-def expected_overshoot(zeta):
-    return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
-
-
-def expected_margin(zeta):
-    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
-
-
-def record(zeta, height=HEIGHT, falling_edge=False, window=WINDOW):
-    """Time, response and step node of a step at STEP_TIME, the node's edge centred on it."""
-    count = int(round((STEP_TIME + window) / SAMPLE))
-    time = [index * SAMPLE for index in range(count + 1)]
-    response = [BASELINE + height * second_order(zeta, t - STEP_TIME) for t in time]
-    stimulus = []
+def record(loop, drift=True, current_sign=1):
+    """Columns as the loop bench writes them: injections and the responses to them."""
+    count = int(round((STOP - START) / STEP)) + 1
+    time = [START + index * STEP for index in range(count)]
+    columns = {name: [] for name in ("injected_voltage", "voltage_response",
+                                     "injected_current", "current_response")}
+    phases = [0.3 * k * k for k in range(len(TONES))]
     for t in time:
-        share = min(1.0, max(0.0, (t - STEP_TIME) / EDGE + 0.5))
-        stimulus.append(0.5 * (1 - share) if falling_edge else 0.5 * share)
-    return time, response, stimulus
+        tone = [math.sin(2 * math.pi * f * t - p) for f, p in zip(TONES, phases)]
+        columns["injected_voltage"].append(VOLTAGE * sum(tone))
+        columns["injected_current"].append(CURRENT * sum(tone))
+        voltage = current = 0.0
+        for f, p in zip(TONES, phases):
+            for name, ratio, amplitude in (("v", loop.voltage_ratio(f), VOLTAGE),
+                                           ("i", loop.current_ratio(f), CURRENT)):
+                value = amplitude * abs(ratio) * math.sin(2 * math.pi * f * t - p + cmath.phase(ratio))
+                if name == "v":
+                    voltage += value
+                else:
+                    current += value
+        if drift:
+            # a residue of the reference run's drift, slow beside the window
+            voltage += 2e-6 * (t - START) / (STOP - START)
+        columns["voltage_response"].append(voltage)
+        columns["current_response"].append(current_sign * current)
+    return time, columns
 
 
-def write(path, time, response, stimulus):
-    lines = [f" time v({loop_step.RESPONSE}) v({loop_step.STEP})"]
-    lines += [f" {t:.9e} {r:.12e} {s:.9e}" for t, r, s in zip(time, response, stimulus)]
+def write(path, time, columns):
+    names = list(columns)
+    lines = [" time " + " ".join(names)]
+    for index, t in enumerate(time):
+        lines.append(f" {t:.9e} " + " ".join(f"{columns[name][index]:.12e}" for name in names))
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -82,155 +116,104 @@ def printed(output):
     return values
 
 
+def analyse(loop, **options):
+    time, columns = record(loop, **options)
+    points = loop_step.measure(time, columns["injected_voltage"], columns["voltage_response"],
+                               columns["injected_current"], columns["current_response"])
+    return points, loop_step.margin(points)
+
+
 # formulas
 
-def test_damping_inverts_the_overshoot():
-    for zeta in (0.1, 0.3, 0.5, 0.7, 0.9):
-        print(f"damping from the overshoot of zeta {zeta}")
-        assert loop_step.damping(expected_overshoot(zeta)) == pytest.approx(zeta, abs=1e-9)
-    assert loop_step.damping(0.0) == loop_step.BOUND_DAMPING
-    assert loop_step.damping(150.0) == 0.0
-    assert loop_step.phase_margin(0.0) == 0.0
+def test_tian_formula_returns_the_loop_gain():
+    loop = Loop(2e-4, 80e6)
+    for frequency in (1e6, 50e6, 300e6):
+        print(f"loop gain from both ratios at {frequency / 1e6:g} MHz")
+        found = loop_step.loop_gain(loop.voltage_ratio(frequency), loop.current_ratio(frequency))
+        assert found == pytest.approx(loop.gain(frequency), rel=1e-9)
 
 
-def test_phase_margin_matches_known_points():
-    print("phase margin at zeta 1 and 0.5")
-    assert loop_step.phase_margin(1.0) == pytest.approx(76.35, abs=0.01)
-    assert loop_step.phase_margin(0.5) == pytest.approx(51.83, abs=0.01)
+# recorded injections
+
+@pytest.mark.parametrize("g, pole", [(1e-4, 60e6), (2e-4, 300e6)])
+def test_known_loops_give_their_margin(g, pole):
+    loop = Loop(g, pole)
+    crossing, expected = loop.margin()
+    print(f"loop g {g:g} S, pole {pole / 1e6:g} MHz: {expected:.1f} deg at {crossing / 1e6:.1f} MHz")
+    points, (found_crossing, gain, found) = analyse(loop)
+    assert [f for f, _ in points] == pytest.approx(TONES, rel=1e-6)
+    for frequency, value in points:
+        assert value == pytest.approx(loop.gain(frequency), rel=2e-2)
+    assert found == pytest.approx(expected, abs=1.5)
+    assert found_crossing == pytest.approx(crossing, rel=0.05)
+    assert gain == pytest.approx(20 * math.log10(abs(loop.gain(TONES[0]))), abs=0.2)
 
 
-# recorded responses
-
-@pytest.mark.parametrize("zeta", [0.3, 0.7])
-def test_underdamped_step_gives_its_margin(zeta):
-    print(f"step response with zeta {zeta}")
-    result = loop_step.analyse(*record(zeta))
-    values, note = loop_step.figures(result)
-    assert note is None
-    assert result["step_time"] == pytest.approx(STEP_TIME, abs=SAMPLE / 10)
-    assert result["baseline"] == pytest.approx(BASELINE, abs=1e-9)
-    assert result["final"] - result["baseline"] == pytest.approx(HEIGHT, rel=1e-3)
-    assert values["extractor_overshoot"] == pytest.approx(expected_overshoot(zeta), abs=0.1)
-    assert values["phase_margin"] == pytest.approx(expected_margin(zeta), abs=1.0)
+def test_twice_the_gain_moves_the_margin():
+    print("margins of g and 2 g")
+    _, (_, _, single) = analyse(Loop(1e-4, 100e6))
+    _, (_, _, double) = analyse(Loop(2e-4, 100e6))
+    assert single - double > 8
 
 
-@pytest.mark.parametrize("zeta", [0.3, 0.7])
-def test_settling_is_timed_from_the_step(zeta):
-    print(f"settling time with zeta {zeta}")
-    result = loop_step.analyse(*record(zeta))
-    # The 2 % crossing lies within half a ringing period before the envelope reaches 2 %
-    envelope = -math.log(0.02 * math.sqrt(1 - zeta ** 2)) / (zeta * NATURAL)
-    half_period = math.pi / (NATURAL * math.sqrt(1 - zeta ** 2))
-    assert envelope - half_period <= result["settling"] <= envelope
+def test_positive_feedback_fails():
+    print("loop with its sign swapped")
+    with pytest.raises(loop_step.MeasurementError, match="positive"):
+        analyse(Loop(-1e-4, 60e6))
 
 
-@pytest.mark.parametrize("zeta", [0.3, 0.7])
-def test_sign_and_edge_do_not_change_the_result(zeta):
-    print(f"negative step and falling step node with zeta {zeta}")
-    reference = loop_step.figures(loop_step.analyse(*record(zeta)))[0]
-    for height, falling_edge in ((-HEIGHT, False), (HEIGHT, True), (-HEIGHT, True)):
-        values = loop_step.figures(loop_step.analyse(*record(zeta, height, falling_edge)))[0]
-        for name, value in reference.items():
-            assert values[name] == pytest.approx(value, rel=1e-6, abs=1e-9)
+def test_swapped_current_sign_is_caught():
+    print("current response with its sign swapped")
+    loop = Loop(1e-4, 100e6)
+    _, expected = loop.margin()
+    try:
+        _, (_, _, found) = analyse(loop, current_sign=-1)
+    except loop_step.MeasurementError:
+        return
+    assert abs(found - expected) > 10
 
 
-def test_overdamped_step_gives_the_bound():
-    for zeta in (1.0, 1.5):
-        print(f"step response with zeta {zeta}")
-        result = loop_step.analyse(*record(zeta))
-        values, note = loop_step.figures(result)
-        assert "bound" in note
-        assert result["overshoot"] < loop_step.OVERSHOOT_FLOOR
-        assert values["phase_margin"] == pytest.approx(76.35, abs=0.01)
+def test_loop_without_gain_fails():
+    print("loop whose gain stays under 1")
+    with pytest.raises(loop_step.MeasurementError, match="below 1"):
+        analyse(Loop(2e-5, 60e6))
 
 
-def test_overshoot_past_any_second_order_loop_gives_zero():
-    print("step response with a large early peak")
-    time, response, stimulus = record(0.7)
-    # Add a fast bump that peaks at about 2.5 times the final value, then dies out
-    since = [max(0.0, t - STEP_TIME) / 1e-9 for t in time]
-    bump = [value + 2 * HEIGHT * x * math.exp(1 - x) for x, value in zip(since, response)]
-    values, note = loop_step.figures(loop_step.analyse(time, bump, stimulus))
-    assert values["extractor_overshoot"] > 100
-    assert values["phase_margin"] == 0.0
-    assert "more than any second-order loop" in note
+def test_loop_still_above_one_fails():
+    print("loop whose gain stays over 1")
+    with pytest.raises(loop_step.MeasurementError, match="does not fall below 1"):
+        analyse(Loop(5e-2, 2e9, driver=(50e3, 1e-15), load=(1e6, 1e-15)))
 
 
-@pytest.mark.parametrize("zeta", [0.05, 0.08])
-def test_ringing_past_the_window_gives_the_margin_of_its_decay(zeta):
-    print(f"step response with zeta {zeta}, still ringing at the end of the window")
-    for height in (HEIGHT, -HEIGHT):
-        result = loop_step.analyse(*record(zeta, height))
-        values, note = loop_step.figures(result)
-        assert result["settling"] is None
-        assert "decay of its ringing" in note
-        assert "extractor_settling_ns" not in values
-        assert values["extractor_overshoot"] == pytest.approx(expected_overshoot(zeta), rel=0.05)
-        assert values["phase_margin"] == pytest.approx(expected_margin(zeta), abs=1.0)
+def test_short_record_fails():
+    print("record shorter than the window")
+    time, columns = record(Loop(1e-4, 100e6))
+    keep = int(30e-9 / STEP)
+    with pytest.raises(loop_step.MeasurementError, match="window"):
+        loop_step.measure(time[:keep], *(columns[name][:keep] for name in columns))
 
 
-def test_growing_ringing_gives_zero():
-    print("step response whose ringing grows")
-    time, response, stimulus = record(0.05)
-    grown = [BASELINE + (value - BASELINE) * math.exp(max(0.0, t - STEP_TIME) / 10e-9)
-             for t, value in zip(time, response)]
-    values, note = loop_step.figures(loop_step.analyse(time, grown, stimulus))
-    assert values["extractor_overshoot"] > 100
-    assert values["phase_margin"] == 0.0
-
-
-def test_flat_ringing_without_three_extrema_fails():
-    print("slow response that neither settles nor rings")
-    time, response, stimulus = record(1.0, window=2e-9)
-    with pytest.raises(loop_step.MeasurementError, match="neither settles nor rings"):
-        loop_step.analyse(time, response, stimulus)
-
-
-def test_step_at_the_record_start_fails():
-    print("step without baseline")
-    time, response, stimulus = record(0.7)
-    shift = int(round((STEP_TIME - 0.3e-9) / SAMPLE))
-    with pytest.raises(loop_step.MeasurementError, match="no baseline"):
-        loop_step.analyse(time[shift:], response[shift:], stimulus[shift:])
-
-
-def test_step_node_that_stays_put_fails():
-    print("flat step node")
-    time, response, _ = record(0.7)
-    with pytest.raises(loop_step.MeasurementError, match="no step found"):
-        loop_step.analyse(time, response, [0.0] * len(time))
-
-
-def test_response_that_stays_put_fails():
-    print("flat response")
-    time, _, stimulus = record(0.7)
-    with pytest.raises(loop_step.MeasurementError, match="no step reached it"):
-        loop_step.analyse(time, [BASELINE] * len(time), stimulus)
+def test_silent_injection_fails():
+    print("record without tones")
+    time, columns = record(Loop(1e-4, 100e6))
+    columns["injected_voltage"] = [0.0] * len(time)
+    with pytest.raises(loop_step.MeasurementError, match="no tone"):
+        loop_step.measure(time, *columns.values())
 
 
 # the script
 
-def test_script_prints_the_figures(tmp_path):
-    print("script on a zeta 0.5 record")
-    write(tmp_path / loop_step.DATA, *record(0.5))
+def test_script_prints_the_margin(tmp_path):
+    print("script on a recorded loop")
+    loop = Loop(1e-4, 100e6)
+    crossing, expected = loop.margin()
+    write(tmp_path / loop_step.DATA, *record(loop))
     done = run_script(tmp_path)
     assert done.returncode == 0, done.stderr
     values = printed(done.stdout)
-    assert set(values) >= {"extractor_overshoot", "extractor_settling_ns", "phase_margin"}
-    assert values["extractor_overshoot"] == pytest.approx(expected_overshoot(0.5), abs=0.1)
-    assert values["phase_margin"] == pytest.approx(expected_margin(0.5), abs=1.0)
-    assert 0 < values["extractor_settling_ns"] < WINDOW * 1e9
-    assert "note:" not in done.stdout
-
-
-def test_script_notes_the_bound(tmp_path):
-    print("script on an overdamped record")
-    write(tmp_path / loop_step.DATA, *record(1.5))
-    done = run_script(tmp_path)
-    assert done.returncode == 0, done.stderr
-    assert printed(done.stdout)["phase_margin"] == pytest.approx(76.35, abs=0.01)
-    notes = [line for line in done.stdout.splitlines() if line.startswith("note:")]
-    assert len(notes) == 1 and "bound" in notes[0] and "=" not in notes[0]
+    assert values["phase_margin"] == pytest.approx(expected, abs=1.5)
+    assert values["extractor_crossing_mhz"] == pytest.approx(crossing / 1e6, rel=0.05)
+    assert "extractor_low_gain_db" in values
 
 
 def test_missing_file_fails(tmp_path):
@@ -248,12 +231,12 @@ def test_garbled_file_fails(tmp_path):
     assert "loop_step.data:6: not a number" in done.stderr
 
 
-def test_file_without_step_fails(tmp_path):
-    print("script on a record without a step")
-    shutil.copy(CASES / "loop_step_flat.data", tmp_path / loop_step.DATA)
+def test_missing_column_fails(tmp_path):
+    print("script on a record without the current response")
+    shutil.copy(CASES / "loop_step_no_current.data", tmp_path / loop_step.DATA)
     done = run_script(tmp_path)
     assert done.returncode == 1
-    assert "no step found" in done.stderr
+    assert "no trace current_response" in done.stderr
 
 
 def test_script_needs_its_folder():

@@ -15,8 +15,12 @@ SEQUENCE_SEED = 20261223
 CELLS = ["wta_slice", "wta_array", "wta_extractor", "wta_latch", "wta_follower",
          "wta_bias", "wta_drivers", "saawta"]
 
-PATHS = [f"xch{k}" for k in range(8)] + ["xout"]
-INPUT_DEVICE = "xin.msky130_fd_pr__nfet_01v8_lvt"
+# Probes stay outside the input array, whose devices are renumbered once it is extracted.
+# Each path's current is read from its extractor load, the only DC path into its drain.
+LOADS = [f"xload{k}" for k in range(8)] + ["xloado"]
+LOAD_DEVICE = "msky130_fd_pr__pfet_01v8_lvt"
+TAIL_REPLICA = "@m.xdut.xbias.xdiode.msky130_fd_pr__nfet_01v8[vdsat]"
+INPUT_REPLICA = "@m.xdut.xbias.xbuf_inp.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
 
 
 def first_tick(release):
@@ -112,14 +116,14 @@ def function_bench():
     schedule = [levels(1.0, w) for w in winners]
     conversions = list(range(1, 9))
     sample_end = start + CONVERSION + 7 * TICK - 0.3
-    path_saves = [f"@m.xdut.xarray.{p}.{INPUT_DEVICE}[id]" for p in PATHS]
+    path_saves = [f"@m.xdut.xextractor.{load}.{LOAD_DEVICE}[id]" for load in LOADS]
     lines = header("saawta function", "function", "vdd vdd 0 {vdd}", release)
     lines += input_sources(schedule, start) + instances()
     lines += tran(start + 9 * CONVERSION + 2, CODE_SAVES + ["i(vdd)"] + path_saves)
     lines += code_measures(conversions, start)
     lines += ["* read the path currents at the end of sampling and the supply current"]
-    for path, save in zip(PATHS, path_saves):
-        lines.append(f"meas tran i_{path} find {save} at={sample_end:g}n")
+    for load, save in zip(LOADS, path_saves):
+        lines.append(f"meas tran i_{load} find {save} at={sample_end:g}n")
     lines.append(f"meas tran i_supply avg i(vdd) from={start + CONVERSION:g}n"
                  f" to={start + 9 * CONVERSION:g}n")
     lines += ["", "* count the channels that won their own conversion"]
@@ -131,19 +135,23 @@ def function_bench():
     lines += ['echo "channels_won = $&won"', ""]
     lines += ["* supply current and sampled path currents in uA"]
     lines += ["let supply = -i_supply*1e6", 'echo "supply_current = $&supply"']
-    for k, path in enumerate(PATHS):
+    for k, load in enumerate(LOADS):
         name = f"ch{k}" if k < 8 else "out"
-        lines += [f"let current = i_{path}*1e6", f'echo "path_current_{name} = $&current"']
+        lines += [f"let current = i_{load}*1e6", f'echo "path_current_{name} = $&current"']
     return lines + footer()
 
 
+HEADROOM_PROBES = {
+    "vs": "v(xdut.vs)", "x0": "v(xdut.x0)", "vr": "v(xdut.vr)", "f": "v(xdut.xextractor.f)",
+    "dsat_tail": TAIL_REPLICA,
+    "dsat_in": INPUT_REPLICA,
+    "dsat_source": "@m.xdut.xextractor.xfsrc.msky130_fd_pr__pfet_01v8[vdsat]",
+    "dsat_load": f"@m.xdut.xextractor.xload0.{LOAD_DEVICE}[vdsat]",
+}
+
+
 def headroom_saves():
-    array = "xdut.xarray"
-    return ["v(xdut.vs)", "v(xdut.x0)", "v(xdut.vr)", "v(xdut.xextractor.f)",
-            f"@m.{array}.xch0.xtail.msky130_fd_pr__nfet_01v8[vdsat]",
-            f"@m.{array}.xch0.{INPUT_DEVICE}[vdsat]",
-            "@m.xdut.xextractor.xfsrc.msky130_fd_pr__pfet_01v8[vdsat]",
-            "@m.xdut.xextractor.xload0.msky130_fd_pr__pfet_01v8_lvt[vdsat]"]
+    return list(HEADROOM_PROBES.values())
 
 
 def decision_bench():
@@ -175,18 +183,12 @@ def decision_bench():
         lines.append(f'echo "decision_time_c{c} = $&time_c{c}"')
     lines += ['echo "decision_time = $&worst"', ""]
     lines += ["* headroom of the four conditions in the compare phase, winner channel 0"]
-    array = "xdut.xarray"
+    lines += ["* The tail and input saturation voltages come from bias devices at about the same",
+              "* current density (the iref diode, the vr buffer's lvt input), because the array's devices",
+              "* cannot be probed once it is extracted."]
     for name, c in headroom.items():
         time = start + c * CONVERSION + 13.5 * TICK
-        probes = {
-            "vs": "v(xdut.vs)", "x0": "v(xdut.x0)", "vr": "v(xdut.vr)",
-            "f": "v(xdut.xextractor.f)",
-            "dsat_tail": f"@m.{array}.xch0.xtail.msky130_fd_pr__nfet_01v8[vdsat]",
-            "dsat_in": f"@m.{array}.xch0.{INPUT_DEVICE}[vdsat]",
-            "dsat_source": "@m.xdut.xextractor.xfsrc.msky130_fd_pr__pfet_01v8[vdsat]",
-            "dsat_load": "@m.xdut.xextractor.xload0.msky130_fd_pr__pfet_01v8_lvt[vdsat]",
-            "supply": "v(vdd)",
-        }
+        probes = dict(HEADROOM_PROBES, supply="v(vdd)")
         for key, probe in probes.items():
             lines.append(f"meas tran {key}_{name} find {probe} at={time:g}n")
         lines += [
