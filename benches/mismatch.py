@@ -29,7 +29,8 @@ COPY_CHECK = 15.9 * TICK
 FAILED_COPY = 1000.0
 STEP = 0.2
 
-LEVELS = ["wta_array", "saawta"]
+# The array comes with the cells, extracted or as its schematic
+LEVELS = ["saawta"]
 SOURCE_RESISTANCE = "5k"
 CONTROL_RESISTANCE = "1k"
 CONTROLS = ["az", "ref", "trk", "boost", "lrst", "frz"]
@@ -284,19 +285,29 @@ def setting(name):
     return value
 
 
-def simulate(folder, text):
-    path = folder / "mismatch.sp"
-    log = folder / "mismatch.log"
+def simulate(folder, text, name="mismatch", errors=LOG_ERRORS):
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
     path.write_text(text)
     with log.open("w") as handle:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle,
                               stderr=subprocess.STDOUT)
     lines = log.read_text().splitlines()
-    found = [number for number, line in enumerate(lines) if LOG_ERRORS.search(line)]
+    found = [number for number, line in enumerate(lines) if errors.search(line)]
     if done.returncode != 0 or found:
         reasons = [" ".join(lines[number].split())[:120] for number in found[:2]]
         reason = "; ".join(reasons) if reasons else f"exit code {done.returncode}"
         raise MeasurementError(f"ngspice failed ({reason}); see {log}")
+    return lines
+
+
+def vary(seed, top, cells, levels, netlist):
+    """Netlist with a beta draw for every MOS below the top cell."""
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "beta_mismatch.py"), "--seed", seed,
+                           "--top", top, str(cells), *map(str, levels), "-o", str(netlist)],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise MeasurementError(f"beta_mismatch.py stopped: {done.stderr.strip()}")
 
 
 def main():
@@ -310,12 +321,8 @@ def main():
     # Vary beta below the macro
     netlist = folder / "saawta_mismatch.spice"
     print(f"mismatch: beta draws for seed {seed}", flush=True)
-    levels = [str(ROOT / "circuits" / f"{name}.spice") for name in LEVELS]
-    done = subprocess.run([sys.executable, str(ROOT / "tools" / "beta_mismatch.py"), "--seed", seed,
-                           "--top", "saawta", str(cells), *levels, "-o", str(netlist)],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise MeasurementError(f"beta_mismatch.py stopped: {done.stderr.strip()}")
+    levels = [ROOT / "circuits" / f"{name}.spice" for name in LEVELS]
+    vary(seed, "saawta", cells, levels, netlist)
 
     # Simulate offsets and copy error in one transient
     schedule = plan(v0)

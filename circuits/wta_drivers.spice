@@ -7,10 +7,14 @@
 xazn az_b az vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 * 2.2:1 for equal edges
 xazp az_b az vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18 nf=1
-* drives the pass gate and a predriver
-xtkn trk_b trk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
-* 2.2:1 for equal edges
-xtkp trk_b trk vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18 nf=1
+
+* trk or any, so the bottom plates let go of the inputs only after the selector has opened
+* and the kick of the trk switches cannot reach the held copy
+* as the ref gate below, series pull-up doubled
+xtkp1 tn1 any vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78 nf=1
+xtkp2 trk_b trk tn1 vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78 nf=1
+xtkn1 trk_b trk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+xtkn2 trk_b any vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 
 * ref or az_n, so the bottom plate opens after the top plate
 * as strong as the input inverters, series pull-up doubled
