@@ -1,6 +1,8 @@
 # saawta build and checks
 
 CONFIG := signoff/saawta.toml
+ARRAY_CONFIG := signoff/wta_array.toml
+CROSSINGS := benches/crossings.toml
 BENCH ?= function
 CORNER ?= tt
 JOBS ?= $(shell nproc)
@@ -8,7 +10,7 @@ PYTHON ?= python3
 
 include rtl/rtl.mk
 
-.PHONY: all demo sim test check benches layout layout-plot clean
+.PHONY: all demo sim test check benches layout layout-plot crossings clean
 
 all: rtl
 
@@ -42,9 +44,16 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) doc/wta_array_layout.py build/layout/wta_array.gds doc/wta_array_layout.png
 
-# Run the tests, then the whole sign-off, then list what is still open
+# Run each block's shortest benches at the crossings that the locked corners leave out
+crossings: rtl layout
+	signoff sim $(CROSSINGS) loop function startup rivals hold --corner ff_hot_1v62,ss_cold_low_rc,ff_hot_high_rc \
+		-j $(JOBS) --out build/crossings
+
+# Run the tests, then the whole sign-off of both configurations, then list what is still open
 check: rtl test layout
-	@status=0; signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
+	@status=0; \
+	signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
+	signoff run $(ARRAY_CONFIG) -j $(JOBS) || status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean: rtl-clean

@@ -12,7 +12,8 @@ xarray vdd vss in0 in1 in2 in3 in4 in5 in6 in7 vbo vr x0 x1 x2 x3 x4 x5 x6 x7 xo
 + az_n az_p ref_n ref_p trk_n trk_p bst wta_array
 
 * maximum extractor
-xextractor vdd vss x0 x1 x2 x3 x4 x5 x6 x7 xo iref vbp fd0 fd1 fd2 fd3 fd4 fd5 fd6 fd7 wta_extractor
+xextractor vdd vss x0 x1 x2 x3 x4 x5 x6 x7 xo x0 x1 x2 x3 x4 x5 x6 x7 vbp
++ fd0 fd1 fd2 fd3 fd4 fd5 fd6 fd7 wta_extractor
 
 * winner latches
 xlatch0 vdd vss fd0 ir0 rst hold win0 wta_latch
@@ -31,16 +32,8 @@ xfollower vdd vss ibn in0 in1 in2 in3 in4 in5 in6 in7 win0 win1 win2 win3 win4 w
 * bias and vr
 xbias vdd vss iref xr vbp ibn ir0 ir1 ir2 ir3 ir4 ir5 ir6 ir7 vr wta_bias
 
-* estimated wire loads, rails along the 300 um array
-cw_az_n az_n vss 50f
-cw_az_p az_p vss 50f
-cw_ref_n ref_n vss 50f
-cw_ref_p ref_p vss 50f
-cw_trk_n trk_n vss 50f
-cw_trk_p trk_p vss 50f
-cw_bst bst vss 50f
-cw_vr vr vss 50f
-cw_vbn iref vss 50f
+* estimated wire loads, output-path plate to the follower; the array's own rails come
+* with its extraction
 cw_vbo vbo vss 20f
 
 * estimated wire loads, array to extractor and latches
