@@ -78,8 +78,10 @@ module saawta_ctrl (
     assign az        = sample;
     assign ref_s     = sample;
     assign trk       = armed & compare;
-    // Hold the latches clear until tick 9. The first ns of the compare phase
-    // pull node f down fast, and its displacement current can set two latches.
+    // Hold the latches clear until tick 9, half a tick after the earliest release
+    // that keeps every rival case right at every corner (tick 8.5). Before that the
+    // extractor is still settling from the gate step, and a 9 mV rival can carry
+    // more than the latch reference beside the winner (ss_hot at tick 8).
     assign latch_rst = ~latch_enable;
     assign boost     = armed & ~compare;
 
