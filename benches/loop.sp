@@ -49,8 +49,8 @@ vinject inject 0 dc 0 ac 1
 
 xfollower vdd 0 ibn in0 in1 in2 in3 in4 in5 in6 in7 win0 win1 win2 win3 win4 win5 win6 win7 any vbo out fb wta_follower
 
-* Maximum extractor loop, on its own nodes and supply. Channel 0 wins clearly and the
-* output path's plate follows it, so the output path shares the tail as after a decision.
+* Maximum extractor loop, on its own nodes and supply. Channel 0 wins clearly, and the
+* output path's plate is held low as the follower holds it in every compare phase.
 
 * supply and bias
 vext ext_vdd 0 {vdd}
@@ -69,7 +69,7 @@ rext_in4 ext_lose ext_in4 5k
 rext_in5 ext_lose ext_in5 5k
 rext_in6 ext_lose ext_in6 5k
 rext_in7 ext_lose ext_in7 5k
-rext_vbo ext_win ext_vbo 5k
+rext_vbo 0 ext_vbo 5k
 
 * Start in the sample state, so that the follower's op sees every top plate at its drain
 vext_az ext_az_source 0 pwl(0 {vdd} 40n {vdd} 40.2n 0)
@@ -86,10 +86,12 @@ rext_lrst ext_lrst_source ext_lrst 1k
 rext_frz ext_frz_source ext_frz 1k
 
 * Loop-gain probe between the winner's drain and its follower gates, where every path of
-* the loop passes: a series voltage and a shunt current, each eleven tones from 20 to 300 MHz
-* (multiples of 20 MHz, so a 50 ns window holds whole periods), faded in from 73 ns
+* the loop passes: a series voltage and a shunt current, each fourteen tones from 5 to 300 MHz
+* (multiples of 5 MHz, so a 200 ns window holds whole periods), faded in from 73 ns. The slow
+* corners cross near 20 MHz, so the tones reach down to 5 MHz.
 .func fade(t) {min(1, max(0, (t - 73n)/5n))}
-.func tones(t) {fade(t)*(sin(2*pi*20e6*t) + sin(2*pi*40e6*t - 0.29) + sin(2*pi*60e6*t - 1.14)
+.func tones(t) {fade(t)*(sin(2*pi*5e6*t - 0.61) + sin(2*pi*10e6*t - 1.37) + sin(2*pi*15e6*t - 2.41)
++ + sin(2*pi*20e6*t) + sin(2*pi*40e6*t - 0.29) + sin(2*pi*60e6*t - 1.14)
 + + sin(2*pi*80e6*t - 2.57) + sin(2*pi*100e6*t - 4.57) + sin(2*pi*120e6*t - 7.14)
 + + sin(2*pi*140e6*t - 10.28) + sin(2*pi*160e6*t - 14.0) + sin(2*pi*200e6*t - 18.28)
 + + sin(2*pi*240e6*t - 23.14) + sin(2*pi*300e6*t - 28.56))}
@@ -226,7 +228,7 @@ echo "maximum extractor loop, channel 0 at 1.2 V and the others at 0.8 V"
 alter vdd dc = 0
 alter vhigh dc = 0
 save i(vext) v(ext_x0) v(ext_x1) v(ext_g0) v(ext_tone) i(vext_meter) v(xextractor.vc) v(xextractor.f) v(ext_vs) v(ext_vr) @m.xextractor.xload0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xextractor.xloado.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 20p 150.1n 65n 20p
+tran 20p 300.1n 65n 20p
 
 * print the operating point before the injection
 meas tran extractor_x0 find v(ext_x0) at = 72.9n
@@ -248,12 +250,12 @@ print extractor_winner_ua extractor_output_path_ua extractor_supply_ua
 linearize v(ext_g0) i(vext_meter) v(ext_tone)
 set reference = $curplot
 alter vext_voltage_amplitude dc = 0.3m
-tran 20p 150.1n 65n 20p
+tran 20p 300.1n 65n 20p
 linearize v(ext_g0) i(vext_meter) v(ext_tone)
 set voltage_run = $curplot
 alter vext_voltage_amplitude dc = 0
 alter vext_current_amplitude dc = 20n
-tran 20p 150.1n 65n 20p
+tran 20p 300.1n 65n 20p
 linearize v(ext_g0) i(vext_meter) v(ext_tone)
 
 * record the injections and responses for benches/loop_step.py

@@ -15,7 +15,7 @@ VOLTAGE_RESPONSE = "voltage_response"
 INJECTED_CURRENT = "injected_current"
 CURRENT_RESPONSE = "current_response"
 
-WINDOW = 50e-9
+WINDOW = 200e-9
 MAX_FREQUENCY = 1e9
 TONE_SHARE = 0.1
 MIN_TONES = 3
@@ -36,6 +36,29 @@ def analysis_window(time):
         if abs(later - earlier - step) > 0.01 * step:
             raise MeasurementError("the record is not on a uniform time grid")
     return first, count, step
+
+
+def detrended(values, first, count, bins):
+    """The window's samples less a mean and a line fitted jointly with the tones, so that a slow
+    drift left by the reference run does not leak into the lowest tones. The tones sit on whole
+    bins, so they are orthogonal to each other and to the mean, and only the line needs the joint
+    fit."""
+    window = values[first:first + count]
+    middle = (count - 1) / 2
+    mean = sum(window) / count
+    centred = [value - mean for value in window]
+    ramp = [index - middle for index in range(count)]
+    norm = count / 2
+    numerator = sum(r * y for r, y in zip(ramp, centred))
+    denominator = sum(r * r for r in ramp)
+    for k in bins:
+        for basis in (math.cos, math.sin):
+            wave = [basis(2 * math.pi * k * index / count) for index in range(count)]
+            along_ramp = sum(w * r for w, r in zip(wave, ramp))
+            numerator -= sum(w * y for w, y in zip(wave, centred)) * along_ramp / norm
+            denominator -= along_ramp ** 2 / norm
+    slope = numerator / denominator
+    return [0.0] * first + [y - slope * r for y, r in zip(centred, ramp)]
 
 
 def phasor(values, first, count, bin_index):
@@ -75,6 +98,8 @@ def measure(time, injected_voltage, voltage_response, injected_current, current_
     """Frequency (Hz) and loop gain of each tone."""
     first, count, step = analysis_window(time)
     bins = tones(injected_voltage, first, count, step)
+    voltage_response = detrended(voltage_response, first, count, bins)
+    current_response = detrended(current_response, first, count, bins)
     result = []
     for k in bins:
         voltage = phasor(injected_voltage, first, count, k)

@@ -16,8 +16,9 @@ xpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 * follower bias, 10 uA out of ibn
 xibn ibn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58 nf=1
 
-* latch references, 7.5 uA into each. The followers share 10 to 13 uA over the corners, not the
-* nominal 17.8 uA, because the f source runs near triode, so the trip sits at 0.6 to 0.75 of it.
+* latch references, 7.5 uA into each, against the 13 to 15 uA that the latch halves of the
+* followers share. At ff_hot the losing followers leak about 0.9 uA each, so the winner keeps
+* less of it there.
 xir0 ir0 iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 xir1 ir1 iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 xir2 ir2 iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1

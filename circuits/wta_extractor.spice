@@ -13,7 +13,8 @@ xload5 x5 vc s5 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=2
 xload6 x6 vc s6 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 xload7 x7 vc s7 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 xloado xo vc so vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-* matched to the reference path's load, which sets vr; 9 um2 of gate each on vc
+* same size as the reference path's load, which has no resistor, so vr sits 35 to 80 mV above
+* the sampled drain; 9 um2 of gate each on vc
 
 * load degeneration, 8 kohm
 xdeg0 vdd s0 vss sky130_fd_pr__res_high_po_0p35 l=8.6
@@ -69,8 +70,9 @@ xsink vc sum vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.4 ad=4.35 as=4.35 pd=30.58
 * half the area, 2 of 8 seeds at ff_hot left the winner's latch current under its reference.
 
 * fixed source into vc
-xfix vc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58 nf=1
-* about 25 uA, so the mirror can run at 2.5 times the follower current, which brings its gm
-* near the shifter's
+xfix vc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=0.5 ad=18.27 as=18.27 pd=126.58 ps=126.58 nf=1
+* about 35 uA, so the mirror can run at 2.5 times the follower current, which brings its gm
+* near the shifter's. It also sets the followers' share of the f source: at W 45 the winner's latch
+* half fell under its reference at ff_hot in 3 of 8 seeds, where the losing followers leak.
 
 .ends wta_extractor

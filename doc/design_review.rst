@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed by reading it against the specification, with hand calculation and the
 PDK's model cards, before any circuit was drawn. Its fixes were read once more. A second reading
-of the plan and the specification added R18 to R21. Each row gives the failing case, its
+of the plan and the specification added R18 to R21. The first cut was then read at a design
+review of its netlists and of a decision-bench transient at ss_cold with every extractor, latch
+and selector node saved (R22 to R26), and the changed extractor was read once more by a reviewer
+who had no part in it (R27 to R30). Each row gives the failing case, its
 severity, the fix, and the bench or run that covers it. Bench names are those of
 ``signoff/saawta.toml``.
 
@@ -158,3 +161,81 @@ severity, the fix, and the bench or run that covers it. Bench names are those of
      - ``done`` pulses at tick 1, after the selector opens at tick 0, and the inputs must be
        stable from tick 7 until ``done``. The benches change their inputs after ``done``.
      - ``rtl/saawta_ctrl.sv``; every conversion bench
+   * - R22
+     - The extractor loop rang: 13 deg at tt from a step response with 69 % overshoot, 13 to 25
+       deg over the corners. A ringing maximum loop risks a wrong winner near a tie.
+     - blocks phase margin
+     - Each load has an 8 kohm poly resistor under its source, each follower is split into a
+       latch half and a half into ``sum``, and the shifter's sink mirrors ``sum`` five to one, with a
+       fixed source into ``vc`` beside it. The f source is W 116 um L 0.5 um. The loop is measured
+       by Tian's method from the compare state of a transient (``doc/failures.rst``). At ss_cold
+       and ss_hot its gain stays under 1 at every tone from 5 to 300 MHz, so the row is not
+       decided there (``signoff/pending``).
+     - ``loop`` (row ``phase_margin``); ``decision_time``; offset and rival rows
+   * - R23
+     - Node ``f`` sat 10 mV under the supply at ss_cold, so the follower currents, and the latch
+       trip fitted to them, followed the f source's triode resistance.
+     - latch trip undefined under mismatch
+     - The f source is now saturated at every corner (0.18 V or more under the supply in a clear
+       win, loop bench). The trip is still a fixed 7.5 uA reference against the winner's follower
+       current; three ratiometric latches were tried and none was kept (``doc/failures.rst``).
+     - ``rivals_mismatch`` (row ``near_rival_mismatch``, 40 seeds at ss_cold and ff_hot);
+       ``signoff/pending`` (``latch_trip_mismatch``)
+   * - R24
+     - Joining the output-path plate from vss to ``sel`` after the decision pulled ``sel`` from
+       0.814 to 0.722 V at ss_cold, cut the winner's lead to about 20 mV for 15 ns, and delayed
+       the settling of ``out`` to about 35 ns.
+     - eats the copy budget and the decision margin
+     - The plate stays at vss for the whole compare phase, so closing the selector moves only
+       ``sel``. The output path is needed only for the sampled currents.
+     - ``hold`` prints the settling time of ``out`` within 15 mV after ``valid`` at every corner;
+       ``copy_error``
+   * - R25
+     - ``out`` moved by up to 60 mV at ff_hot after the selector opened at tick 0, while ``done``
+       at tick 1 told the user to read it.
+     - wrong output when the user reads it
+     - ``trk`` opens only after the selector (``trk or any``), dummy halves take back the
+       selector's channel charge, and the follower's bias line is low-pass filtered.
+     - ``hold`` (own row ``out_hold``, at every corner)
+   * - R26
+     - The latch reset released at tick 9 set the decision time at the fast and cold corners.
+     - hides the analog decision time
+     - Releases at tick 7.5, 8 and 8.5 were run on the extracted array. Each sets a second latch
+       or none for two inputs 9 mV apart at ss_hot, so the release stays at tick 9. It now
+       guards against a 9 mV rival that carries more than the latch reference while the extractor
+       settles (R28). At ss_cold and tt the decision time is still the release plus the latch,
+       about 1 ns over the analog alone.
+     - ``rivals`` (row ``near_rival``); ``decision_time``
+   * - R27
+     - At ff_hot each losing follower still conducts about 0.9 uA, so seven losers take about
+       half of the follower current, and the winner's latch current barely clears its reference.
+       With threshold mismatch the decision took 27 and 31 ns in two seeds, and no code came in a
+       third.
+     - blocks decision time and the copy at ff_hot
+     - The fixed source into ``vc`` was widened from W 45 um to W 63 um, which raises the
+       followers' share of the f source (their total is about a seventh of the f source and the
+       fixed source together).
+     - ``decision`` at ff_hot; ``mismatch`` (row ``copy_error``, which had failed in 3 of 8 seeds)
+   * - R28
+     - Two inputs 9 mV apart both carry more than the latch reference during the first 5 to 8 ns
+       of the compare phase, at ff_hot and ss_hot, so an earlier release or a lower reference
+       sets the rival's latch too.
+     - blocks near_rival once the release or the reference is moved
+     - The release stays at tick 9 (R26) and the reference stays at 7.5 uA.
+     - ``rivals``; ``rivals_mismatch``
+   * - R29
+     - At ss_cold the tail leaves saturation during sampling by about 8 mV, because the load
+       resistors drop 0.16 V. The sampled path current falls to 16 uA against 19.5 uA at tt. The
+       decision bench's headroom prints are taken in the compare phase and do not show it.
+     - degrades the sampled boost ratio at ss_cold
+     - Not mended. A 6.5 kohm resistor was run and gave a worse copy error at ff_hot (10.5 mV
+       against 4.8 mV over 4 and 8 seeds), so it was not taken (``signoff/pending``).
+     - offset rows at ss_cold; ``signoff/pending`` (``tail_sampling_headroom``)
+   * - R30
+     - Comments did not match the circuit: node ``f`` sits about 0.18 V under the supply, not
+       0.37 V, and the reference path's load has no resistor, so ``vr`` sits 35 to 80 mV higher
+       than planned.
+     - wrong basis for the record
+     - Comments corrected. The ``vr`` offset is common to every slice and stays inside the
+       headroom window at the four corners (``decision`` at 0.8 V and 1.2 V).
+     - ``decision`` headroom prints

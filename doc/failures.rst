@@ -103,3 +103,109 @@ With the conversion control compiled at a precision of 1 ps, ngspice's rejected 
 which back up by a few ps after a latch sets, made the Icarus shim print "time reversal" errors,
 and the sign-off voids any run with an error. The control's time precision is now 100 ps, which
 the shim's tolerance covers. Its outputs then move on a 100 ps grid, well inside a 6.25 ns tick.
+
+The extractor loop rang with any load of useful gm
+--------------------------------------------------
+
+The first cut crossed near 184 MHz with 13 to 25 deg of margin, and two attempts on it are
+recorded above. Five more were made on the way to the present extractor (loop bench, schematic):
+
+1. The shifter's sink was made a mirror of the followers' current, so that a change of the
+   winner's current reaches ``vc`` without waiting for node ``f``. Alone it gave 15 to 18 deg,
+   because the crossing rose to 230 MHz.
+2. The same with 128 fF of MIM on every drain gave 48 to 56 deg, but decisions took 40 ns at tt
+   and none came at ss_hot, because drain capacitance slows the losers' separation.
+3. More follower current, or a faster shifter, alone changed nothing (15 to 17 deg). Node ``f``,
+   loaded by the W 200 um L 1 um source running near triode, lagged as before.
+4. An 8 kohm poly resistor under each load's source, with the tracking sink and an f source of
+   W 116 um L 0.5 um, reached about 50 deg. The step response then read 4 to 8 deg, because the
+   output path's drain gives a second, slow route into the winner's drain and the response is
+   no longer second order. The loop bench now takes the loop gain by Tian's method at the wire
+   from the winner's drain to its follower gates, from the compare state of a transient, with
+   the top plates floating. At tt it agrees with an AC run (top plates held through 1 Mohm)
+   within 2 deg, and on the first cut's extractor it gives 13.5 deg, as the step response did.
+5. With the tracking mirror at L 0.3 um the margin was 54 to 82 deg, but in 2 of 8 seeds at
+   ff_hot no latch set in a copy conversion. The mirror's ratio sets the followers' share of the
+   f source, so its mismatch moved the winner's latch current under the reference. It is now at
+   L 0.4 um with twice the area.
+
+Degeneration costs about 0.16 V of the sampled drain at ib/2, which comes out of the tail
+headroom at ss_cold (0.255 V down to about 0.10 V at a 0.8 V input), and the extractor takes
+about 76 uA more supply current.
+
+The winner's latch current fell under its reference at ff_hot
+-------------------------------------------------------------
+
+With the extractor above and the array extracted, the mismatch bench found no latch set in 3 of
+4 copy conversions of seed 1 at ff_hot. The winner's drain led by only 0.14 V after 6 ticks, its
+compare node fell to 1.2 V against a detector threshold near 1 V, and its detector never
+switched. At ff_hot the lvt follower's threshold is about 0.1 V, so each of the seven losing
+followers still leaks about 0.8 uA through drain-induced barrier lowering, and the winner keeps
+only about 7 uA of the followers' 13 uA against the 7.5 uA reference. The fixed source into
+``vc`` was widened from W 45 um to W 63 um, which raises the followers' share of the f source
+(their total is about a seventh of the f source and the fixed source together). The copy error
+at ff_hot is then 4.8 mV at most over 8 seeds, and the decision time at ff_hot 18.1 ns instead of
+23.0 ns (extracted array). A 6.5 kohm load resistor, tried against R29, gave 10.5 mV over 4 seeds
+and was not kept.
+
+The held output moved when the next conversion started
+------------------------------------------------------
+
+In the first cut ``out`` moved by up to 50 mV at ff_hot (21 mV at ss_cold) between ``done`` and
+the next decision (hold bench). Four causes were found and mended, in this order:
+
+1. At tick 0 ``trk`` opened about 0.25 ns before the winner's selector switch, and the kick of
+   the ``trk`` switches through the 5 kohm source reached ``sel`` (+8 mV at ff_hot). The ``trk``
+   drive is now ``trk or any``, so the bottom plates let go of the inputs only after the latches
+   have reset and the selector has opened.
+2. Joining the output-path plate from vss to ``sel`` after the decision pulled ``sel`` and the
+   winning input down (0.814 V to 0.722 V at ss_cold) and added the channel charge of one more
+   switch. The plate now stays at vss for the whole compare phase. The output path is needed
+   only for the sampled currents, which keep the (k-1)/2 boost ratio.
+3. Opening the selector still moved ``sel`` by 8 mV at ff_hot through the switches' channel
+   charge. Half-size dummy switches on ``sel`` take it back, and the step in the follower alone
+   is now under 0.5 mV.
+4. The follower's bias line moved by 36 to 50 mV when the sample phase started (the drains of
+   the boost switches kick ``iref``), and ``out`` followed it by 10 to 20 mV. A 200 kohm and
+   1.8 pF low-pass now sits between the follower's diode and its tail and sink.
+
+The hold bench then gives 1.0 to 2.6 mV over the four corners, and ``out`` settles within 15 mV
+20 to 26 ns after ``valid`` (schematic).
+
+The mismatch benches missed their operating point
+-------------------------------------------------
+
+In some seeds at ss_cold ngspice's gmin stepping failed before the transient. The near-rival
+bench now sets a ``.nodeset`` to the reset state and accepts an operating point found by the
+transient, because its reset and lead-in conversion clear every latch before the conversions
+that it measures.
+
+A fixed-reference latch could not be made ratiometric in time
+-------------------------------------------------------------
+
+Three latches that compare each channel's follower current with a fraction of the sum of all
+eight were tried on a DC sweep of two rivals sharing 12 uA, with threshold and beta mismatch:
+
+1. Eight PMOS diodes on a shared node, trip at 0.625 of the sum. Over 40 seeds at ss_cold the
+   trip spread from 0.564 to 0.718, but at ff_hot the losers' leakage left the winner at most
+   0.58 of the sum, so no latch tripped.
+2. Each channel clipped by 2 uA at a PMOS diode before the sum. The diode node swings about 1 V
+   and lags by 3 to 5 ns, and at ss_cold one seed latched the lower rival from a stale share.
+3. An NMOS rectifier, trip at 2.4 uA plus 0.625 of each channel's current above the clip. At
+   ss_cold 2 of 10 seeds never decided, because the extractor splits two rivals 9 mV apart only
+   about 55 to 45, inside any ratio window plus its mismatch.
+
+None was kept. The latches still compare with a fixed reference mirrored from ``iref``.
+
+The loop bench measured a state that the macro no longer has
+------------------------------------------------------------
+
+The extractor section of the loop bench drove the output path's plate from the winning input,
+as the first cut did after a decision. Once the plate was held at vss for the whole compare
+phase, the output path no longer shares the tail, and the loop at a clear win changed: at tt the
+crossing fell from 113 MHz to 18 MHz (105 deg), at ff_hot it stays near 96 MHz (70 deg), and at
+ss_cold and ss_hot the gain stays at 0.22 to 0.34 over every tone. The bench now holds the plate
+low, and its tones reach down to 5 MHz over a 200 ns window. A slow drift left by the reference
+run leaked into the 5 MHz tone by 2 % in the tests, so a line is now fitted jointly with the tones
+and removed. At the slow corners the row stays undecided, because no tone shows where the gain
+would cross.

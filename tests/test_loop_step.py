@@ -19,8 +19,8 @@ import loop_step  # noqa: E402
 
 STEP = 20e-12
 START = 65e-9
-STOP = 150.1e-9
-TONES = [20e6, 40e6, 60e6, 80e6, 100e6, 120e6, 140e6, 160e6, 200e6, 240e6, 300e6]
+STOP = 300.1e-9
+TONES = [5e6, 10e6, 15e6, 20e6, 40e6, 60e6, 80e6, 100e6, 120e6, 140e6, 160e6, 200e6, 240e6, 300e6]
 VOLTAGE = 0.3e-3
 CURRENT = 20e-9
 

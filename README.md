@@ -51,19 +51,22 @@ corner. The worst corner is named. Rows that are not met or not built are listed
 
 ## Set-up
 
-The project needs ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog 13, Python 3 with
-pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the
-machine. signoff runs the benches at the corners of `signoff/saawta.limits.toml` and judges
+The project needs ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog 13, Magic, Python 3
+with pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on
+the machine. signoff runs the benches at the corners of `signoff/saawta.limits.toml` and judges
 every row. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
 Two commands do all the set-up on a fresh machine:
 
     make demo     # one conversion sequence at tt: each channel's code and the supply current
-    make check    # the tests, then signoff run signoff/saawta.toml whole, then the pending list
+    make check    # the tests, the layout, then signoff run on both configurations, then the pending list
 
-`make sim BENCH=decision CORNER=ss_cold` runs one bench at one corner, and `make benches`
-rewrites the generated conversion benches from `tools/make_benches.py`.
+`make sim BENCH=decision CORNER=ss_cold` runs one bench at one corner, `make benches`
+rewrites the generated conversion benches from `tools/make_benches.py`, `make layout` draws the
+input array into `build/layout/`, `make layout-plot` redraws `doc/wta_array_layout.png` from it,
+and `make crossings` runs the short benches at the crossings of the ranges that the locked
+corners leave out (`benches/crossings.toml`).
 
 ## Ports
 
@@ -72,7 +75,7 @@ rewrites the generated conversion benches from `tools/make_benches.py`.
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 | `in0` ... `in7` | analog input | 0.8 to 1.2 V from a 5 kohm source, stable from tick 7 until `done` |
 | `iref` | analog input | 10 uA sunk from the pin into the bias mirror |
-| `out` | analog output | copy of the winning input, 1 pF load, valid from the decision until tick 0 |
+| `out` | analog output | copy of the winning input, 1 pF load, valid from the decision until the next decision |
 | `clk` | digital input | 160 MHz, 16 ticks a conversion |
 | `rst_n` | digital input | asynchronous reset, active low |
 | `code[2:0]`, `valid` | digital output | live winner code, `valid` high while exactly one latch is set |
@@ -85,7 +88,7 @@ from the conversion control and returns `win0` ... `win7` to it.
 
 | Tick | Event |
 |---|---|
-| 0 | `trk` opens, the latches reset, the selector opens and `out` holds |
+| 0 | the latches reset, the selector opens and `out` holds, then `trk` opens |
 | 1 | `az`, `ref` and `boost` close (sample phase); `done` pulses with the last result, so the inputs may change |
 | 7 | `az` opens; the drivers open `ref` one gate delay later |
 | 7.5 | `boost` opens and `trk` closes (compare phase) |
@@ -101,6 +104,7 @@ from the conversion control and returns `win0` ... `win7` to it.
 | `rtl/` | the conversion control `saawta_ctrl.sv` and its build fragment |
 | `benches/` | ngspice decks, the mismatch command bench and the loop bench's step-response script |
 | `tools/` | the beta-mismatch tool and the generator of the conversion benches |
-| `tests/` | tests of the project's own measurements and tools, with their inputs in `tests/cases/` |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `doc/` | the design review table and the design notes |
+| `layout/` | the Magic script that draws the input array from the PDK's device generators |
+| `tests/` | tests of the project's own measurements and tools, with their inputs in `tests/cases/` and the planted layout fault in `tests/faults/` |
+| `signoff/` | the two configurations (`saawta.toml` for the macro, `wta_array.toml` for the drawn array), the copies of the locked limits and the pending list |
+| `doc/` | the design review table, the design notes and the layout picture with its generator |
