@@ -179,8 +179,8 @@ severity, the fix, and the bench or run that covers it. Bench names are those of
      - The f source is now saturated at every corner (0.18 V or more under the supply in a clear
        win, loop bench). The trip is still a fixed 7.5 uA reference against the winner's follower
        current; three ratiometric latches were tried and none was kept (``doc/failures.rst``).
-     - ``rivals_mismatch`` (row ``near_rival_mismatch``, 40 seeds at ss_cold and ff_hot);
-       ``signoff/pending`` (``latch_trip_mismatch``)
+     - ``rivals_mismatch`` (row ``near_rival_mismatch``, 40 seeds at ss_cold and ff_hot, missed
+       in 7 of 80 runs); ``signoff/pending`` (``latch_trip_mismatch``)
    * - R24
      - Joining the output-path plate from vss to ``sel`` after the decision pulled ``sel`` from
        0.814 to 0.722 V at ss_cold, cut the winner's lead to about 20 mV for 15 ns, and delayed
@@ -215,7 +215,8 @@ severity, the fix, and the bench or run that covers it. Bench names are those of
      - The fixed source into ``vc`` was widened from W 45 um to W 63 um, which raises the
        followers' share of the f source (their total is about a seventh of the f source and the
        fixed source together).
-     - ``decision`` at ff_hot; ``mismatch`` (row ``copy_error``, which had failed in 3 of 8 seeds)
+     - ``decision`` at ff_hot (18.1 ns, was 23.0 ns); ``mismatch`` (row ``copy_error``, still
+       missed in 2 of 40 seeds at ff_hot, ``signoff/pending``)
    * - R28
      - Two inputs 9 mV apart both carry more than the latch reference during the first 5 to 8 ns
        of the compare phase, at ff_hot and ss_hot, so an earlier release or a lower reference

@@ -145,7 +145,9 @@ only about 7 uA of the followers' 13 uA against the 7.5 uA reference. The fixed 
 ``vc`` was widened from W 45 um to W 63 um, which raises the followers' share of the f source
 (their total is about a seventh of the f source and the fixed source together). The copy error
 at ff_hot is then 4.8 mV at most over 8 seeds, and the decision time at ff_hot 18.1 ns instead of
-23.0 ns (extracted array). A 6.5 kohm load resistor, tried against R29, gave 10.5 mV over 4 seeds
+23.0 ns (extracted array). Over the 40 seeds of the CI run, seed 32 still set no latch in one copy
+conversion and seed 34 gave 15.3 mV, so the row stays open. A latch whose trip follows the
+followers' real current, or followers that leak less at ff_hot, is the next step. A 6.5 kohm load resistor, tried against R29, gave 10.5 mV over 4 seeds
 and was not kept.
 
 The held output moved when the next conversion started

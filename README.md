@@ -25,29 +25,38 @@ over -40 to 105 C.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one whole run of
-`signoff run signoff/saawta.toml` as CI makes it (`make check` on a fresh clone, 18 minutes on
-8 cores, verdict SIGNOFF OPEN). Each bench runs at the four corners of the limits file with the
-conversion control as RTL in ngspice's d_cosim, and the mismatch rows take 40 fixed seeds at each
-corner. The worst corner is named. Rows that are not met or not built are listed in
-`signoff/pending`, which CI prints.
+Every figure below comes from one whole CI run on a fresh clone (`make check`, 27 minutes on
+8 cores): `signoff run signoff/saawta.toml` ended SIGNOFF FAIL on the three missed rows that
+`signoff/pending` now lists, and `signoff run signoff/wta_array.toml` ended SIGNOFF PASS. The
+input array is simulated from its extracted layout (Magic, capacitance only) in every bench, and
+the other blocks from their schematics. Each bench runs at the four corners of the limits file
+with the conversion control as RTL in ngspice's d_cosim, and the mismatch rows take 40 fixed
+seeds at each corner. The worst corner is named.
 
-| Row | Limit | Result (schematic) | Worst at | Bench run |
+| Row | Limit | Result (extracted array) | Worst at | Bench run |
 |---|---|---|---|---|
 | function_typical | each of 8 channels wins | 8 of 8 | tt | `function` |
 | function_corners | each of 8 channels wins | 8 of 8 at every corner | all | `function` |
-| supply_current | at most 600 uA at tt | 408 uA | tt | `function` |
-| decision_time | at most 25 ns | 17.6 ns | ss_hot | `decision` |
+| supply_current | at most 600 uA at tt | 499 uA | tt | `function` |
+| decision_time | at most 25 ns | 18.1 ns (13.2 to 15.9 ns at the other corners) | ff_hot | `decision` |
 | hundred_cycles | 100 of 100 | 100 at every corner | all | `sequence` |
-| offset_sigma_ch0..7 | at most 2 mV (stretch 1 mV) | 1.04 mV (stretch missed on channel 4) | ff_hot | `mismatch`, 40 seeds |
-| copy_error | at most 15 mV in every seed | 7.8 mV | ss_hot | `mismatch`, 40 seeds |
-| phase_margin | at least 50 deg | 13.3 deg (missed, extractor loop, 13 to 25 deg over the corners); output follower 63.6 deg or more (ff_hot) | tt | `loop` |
+| offset_sigma_ch0..7 | at most 2 mV (stretch 1 mV) | 1.00 mV (stretch missed on channel 6 by 0.001 mV) | ff_hot | `mismatch`, 40 seeds |
+| copy_error | at most 15 mV in every seed | missed: no latch in seed 32 and 15.3 mV in seed 34; 7.0 mV at most in the other 158 seed-runs | ff_hot | `mismatch`, 40 seeds |
+| phase_margin | at least 50 deg | extractor 105 deg (tt) and 70 deg (ff_hot), not decided at ss_cold and ss_hot (loop gain under 1 at every tone); output follower 62.7 deg or more | ff_hot | `loop` |
 | startup | first or second conversion right | first | all | `startup` |
 | close_rival (own row) | both orders right | 2 of 2 at every corner | all | `rivals` |
 | near_rival (own row) | both orders right | 2 of 2 at every corner | all | `rivals` |
-| offset_pair_I_J (own rows) | mean and 3 sigma within 9 mV | within 4.4 mV | ff_hot | `mismatch`, 40 seeds |
+| near_rival_mismatch (own row) | both orders right in every seed | missed: 34 of 40 seeds at ss_cold, 39 of 40 at ff_hot | ss_cold | `rivals_mismatch`, 40 seeds |
+| offset_pair_I_J (own rows) | mean and 3 sigma within 9 mV | within 4.6 mV | ss_hot | `mismatch`, 40 seeds |
+| out_hold (own row) | within 15 mV from done to the next decision | 3.3 mV; out settles 20 to 26 ns after valid | ff_hot | `hold` |
+| array_function (wta_array) | each of 8 channels wins | 8 of 8 at every corner; DRC and LVS clean | all | `array` |
 | model_agreement, decision_time_model | at most 15 %, 25 ns | not built yet | | |
 | logic_bench, reset_test, route_violations, slack | 0, 0, 0, 0 ns | not built yet | | |
+
+The drawn array is 249 by 66 um (16,509 um2) and carries 1.55 pF of extracted wiring
+capacitance. Its picture is `doc/wta_array_layout.png`.
+
+![Input array layout](doc/wta_array_layout.png)
 
 ## Set-up
 
