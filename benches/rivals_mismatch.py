@@ -29,7 +29,7 @@ FIGURE = "near_rival_right"
 TIME_FIGURE = "near_rival_decision_time"
 PRINTED = re.compile(r"^\s*(near_rival_right|near_rival_decision_time)\s*=\s*(\S+)\s*$")
 
-# Six inputs at 0.8 V; the lead-in leaves the copy low, then the pair in both orders
+# Six inputs at 0.8 V; a first conversion leaves the copy low, then the pair in both orders
 LOW = 0.8
 PLAN = [({6: 0.82}, 6), ({3: 1.200, 4: 1.191}, 3), ({3: 1.191, 4: 1.200}, 4)]
 MEASURED = [1, 2]

@@ -26,8 +26,8 @@ xdeg5 vdd s5 vss sky130_fd_pr__res_high_po_0p35 l=8.6
 xdeg6 vdd s6 vss sky130_fd_pr__res_high_po_0p35 l=8.6
 xdeg7 vdd s7 vss sky130_fd_pr__res_high_po_0p35 l=8.6
 xdego vdd so vss sky130_fd_pr__res_high_po_0p35 l=8.6
-* Divides the load gm by about 2.4, so the loop crosses near 100 MHz with no added drain
-* capacitance.
+* Divides the load gm by about 2.4, so the loop crosses under 100 MHz at every corner with no
+* added drain capacitance.
 * Its drop (0.16 V at ib/2) lowers the sampled drain and comes out of the tail headroom.
 
 * followers from the follower gates to f, lowest drain wins; each latch gets half

@@ -211,3 +211,26 @@ low, and its tones reach down to 5 MHz over a 200 ns window. A slow drift left b
 run leaked into the 5 MHz tone by 2 % in the tests, so a line is now fitted jointly with the tones
 and removed. At the slow corners the row stays undecided, because no tone shows where the gain
 would cross.
+
+The latch release cannot come earlier than tick 9
+-------------------------------------------------
+
+With the stable extractor, the latch reset was released at tick 7.5 (with the compare phase), at
+tick 8 and at tick 8.5, on the extracted array at the four corners (``rivals`` and ``decision``).
+Each earlier release failed ``near_rival`` at ss_hot, because two inputs 9 mV apart both carry
+more than the 7.5 uA reference while the extractor settles, for 5 to 8 ns after ``az`` opens.
+The release therefore stays at tick 9. It now guards against a close rival's latch current,
+not against the displacement current of node ``f``. It still sets the decision time at tt and
+ss_cold (13.8 and 13.2 ns against about 12.3 ns without it).
+
+The first drawn array broke three rules
+---------------------------------------
+
+The rails were first sized for eleven slices, so the twelfth stood past their ends and Magic
+flagged its untapped n-well and the m3 spacing to the end strap. The rail length now follows
+the slice count. The pfet gate stubs ran only across the rail band and left the gate contacts
+loose (met1 width, 36 places), so every stub now runs from its contact to the far edge of the
+band. The via from the top-plate line to m4 sat 0.65 um from the MIM edge against the 1.34 um
+that the rule for unrelated m3 needs, and was moved 0.8 um lower. The generators also shift a
+device with a one-sided gate contact off its origin (0.155 um for the nfet, 0.18 um for the
+pfet), which the script corrects.

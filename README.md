@@ -53,6 +53,19 @@ seeds at each corner. The worst corner is named.
 | model_agreement, decision_time_model | at most 15 %, 25 ns | not built yet | | |
 | logic_bench, reset_test, route_violations, slack | 0, 0, 0, 0 ns | not built yet | | |
 
+The short benches were also run once, outside CI, at the crossings of the ranges that the locked
+corners leave out (`make crossings`, extracted array, nominal devices): fast and hot at 1.62 V,
+slow and cold with low resistors and capacitors, and fast and hot with high ones.
+
+| Bench | ff_hot_1v62 | ss_cold_low_rc | ff_hot_high_rc |
+|---|---|---|---|
+| `function` (channels won, supply current) | 8, 534 uA | 8, 436 uA | 8, 564 uA |
+| `startup` (first right conversion) | 1 | 1 | 1 |
+| `rivals` (close and near, both orders) | 2 and 2 | 2 and 2 | 2 and 2 |
+| `hold` (out_hold) | 1.8 mV | 1.6 mV | 2.4 mV |
+| `loop`, output follower | 62.5 deg | 72.4 deg | 79.8 deg |
+| `loop`, extractor | not decided (gain 0.66 at 5 MHz) | not decided (gain 0.66 at 5 MHz) | 77.3 deg at 71 MHz |
+
 The drawn array is 249 by 66 um (16,509 um2) and carries 1.55 pF of extracted wiring
 capacitance. Its picture is `doc/wta_array_layout.png`.
 
