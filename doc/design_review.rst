@@ -200,7 +200,7 @@ severity, the fix, and the bench or run that covers it. Bench names are those of
    * - R26
      - The latch reset released at tick 9 set the decision time at the fast and cold corners.
      - hides the analog decision time
-     - Releases at tick 7.5, 8 and 8.5 were run on the extracted array. Each sets a second latch
+     - Releases at tick 7.5 and 8 (schematic) and 8.5 (extracted array) were run. Each sets a second latch
        or none for two inputs 9 mV apart at ss_hot, so the release stays at tick 9. It now
        guards against a 9 mV rival that carries more than the latch reference while the extractor
        settles (R28). At ss_cold and tt the decision time is still the release plus the latch,

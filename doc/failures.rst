@@ -215,13 +215,14 @@ would cross.
 The latch release cannot come earlier than tick 9
 -------------------------------------------------
 
-With the stable extractor, the latch reset was released at tick 7.5 (with the compare phase), at
-tick 8 and at tick 8.5, on the extracted array at the four corners (``rivals`` and ``decision``).
+With the stable extractor (its fixed source into ``vc`` still W 45 um), the latch reset was
+released at tick 7.5 (with the compare phase) and at tick 8 on the schematic, and at tick 8.5 on
+the extracted array, at the four corners (``rivals`` and ``decision``).
 Each earlier release failed ``near_rival`` at ss_hot, because two inputs 9 mV apart both carry
 more than the 7.5 uA reference while the extractor settles, for 5 to 8 ns after ``az`` opens.
 The release therefore stays at tick 9. It now guards against a close rival's latch current,
 not against the displacement current of node ``f``. It still sets the decision time at tt and
-ss_cold (13.8 and 13.2 ns against about 12.3 ns without it).
+ss_cold (13.8 and 13.2 ns in the CI run, against 12.6 and 12.3 ns on the schematic without it).
 
 The first drawn array broke three rules
 ---------------------------------------
