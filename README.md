@@ -27,7 +27,8 @@ over -40 to 105 C.
 
 Every figure below comes from one whole CI run on a fresh clone (`make check`, 28 minutes on
 8 cores): `signoff run signoff/saawta.toml` ended SIGNOFF OPEN, with every failure on
-`signoff/pending`, and `signoff run signoff/wta_array.toml` ended SIGNOFF PASS. input array is simulated from its extracted layout (Magic, capacitance only) in every bench, and
+`signoff/pending`, and `signoff run signoff/wta_array.toml` ended SIGNOFF PASS. The
+input array is simulated from its extracted layout (Magic, capacitance only) in every bench, and
 the other blocks from their schematics. Each bench runs at the four corners of the limits file
 with the conversion control as RTL in ngspice's d_cosim, and the mismatch rows take 40 fixed
 seeds at each corner. The worst corner is named.
