@@ -198,22 +198,23 @@ foreach level 0.8 1.2
   meas ac ugf_hz when loop_db = 0 fall = 1
   meas ac crossing_phase find loop_phase at = ugf_hz
   let follower_ugf_mhz = ugf_hz / 1e6
-  let phase_margin = 180 + crossing_phase
+  let follower_phase_margin = 180 + crossing_phase
 
   * fail the row on positive feedback or a wrong operating point
   if follower_dc_sign gt 0
     echo "positive DC loop gain"
-    let phase_margin = -180
+    let follower_phase_margin = -180
   end
   if $state_ok = 0
     echo "operating point is not the closed-loop one"
-    let phase_margin = -180
+    let follower_phase_margin = -180
   end
   if ugf_hz le 0
-    let phase_margin = -180
+    let follower_phase_margin = -180
   end
 
-  print follower_dc_sign follower_dc_gain_db follower_ugf_mhz phase_margin
+  * benches/loop_step.py folds both levels into phase_margin
+  print follower_dc_sign follower_dc_gain_db follower_ugf_mhz follower_phase_margin
 end
 
 * maximum extractor loop

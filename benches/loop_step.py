@@ -1,15 +1,20 @@
 #!/usr/bin/env python3
-"""saawta extractor loop phase margin from multi-tone injections (Tian's method)"""
+"""saawta loop phase margin: the extractor from multi-tone injections (Tian's method), the
+output follower from the deck's AC runs"""
 
 import cmath
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 from wrdata import MeasurementError, column, read_wrdata
 
 DATA = "loop_step.data"
+DECK_LOG = "run.log"
+FOLLOWER_MARGIN = "follower_phase_margin"
+FOLLOWER_LEVELS = 2
 INJECTED_VOLTAGE = "injected_voltage"
 VOLTAGE_RESPONSE = "voltage_response"
 INJECTED_CURRENT = "injected_current"
@@ -143,6 +148,33 @@ def margin(points):
     return frequency, 20 * math.log10(gains[0]), 180 + phase
 
 
+# follower margins from the deck
+
+def follower_margins(path):
+    """The output follower's phase margin at each winner level, as the deck printed them."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"no deck log in {path}")
+    pattern = re.compile(rf"^\s*{FOLLOWER_MARGIN}\s*=\s*(\S+)\s*$")
+    margins = []
+    for line in path.read_text(errors="replace").splitlines():
+        found = pattern.match(line)
+        if not found:
+            continue
+        try:
+            value = float(found.group(1))
+        except ValueError:
+            raise MeasurementError(f"{path.name}: {FOLLOWER_MARGIN} is not a number: "
+                                   f"{found.group(1)}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path.name}: {FOLLOWER_MARGIN} is {value}")
+        margins.append(value)
+    if len(margins) != FOLLOWER_LEVELS:
+        raise MeasurementError(f"{path.name}: {len(margins)} follower margins, "
+                               f"expected {FOLLOWER_LEVELS}")
+    return margins
+
+
 # run
 
 def main():
@@ -158,10 +190,14 @@ def main():
     for frequency, value in points:
         print(f"loop_step: {frequency / 1e6:6.1f} MHz  |T| {abs(value):9.4g}  "
               f"phase {math.degrees(cmath.phase(value)):7.1f} deg", flush=True)
-    crossing, gain, phase_margin = margin(points)
+    followers = follower_margins(Path(folder) / DECK_LOG)
+    crossing, gain, extractor_margin = margin(points)
     print(f"extractor_crossing_mhz = {crossing / 1e6:.4g}")
     print(f"extractor_low_gain_db = {gain:.4g}")
-    print(f"phase_margin = {phase_margin:.4g}")
+    print(f"extractor_phase_margin = {extractor_margin:.4g}")
+
+    # judge the worse of the two loops
+    print(f"phase_margin = {min(followers + [extractor_margin]):.4g}")
 
 
 if __name__ == "__main__":

@@ -235,3 +235,16 @@ band. The via from the top-plate line to m4 sat 0.65 um from the MIM edge agains
 that the rule for unrelated m3 needs, and was moved 0.8 um lower. The generators also shift a
 device with a one-sided gate contact off its origin (0.155 um for the nfet, 0.18 um for the
 pfet), which the script corrects.
+
+The phase-margin row judged only the extractor
+----------------------------------------------
+
+The loop deck printed the output follower's margin as ``phase_margin`` at each winner level, and
+its post-script then printed the extractor's under the same name. Only the last value was judged,
+so the row held the extractor alone. This came out when the Miller capacitor was typed at a tenth
+of its value (2.3 by 23 um): the follower fell to -7 deg at tt and the row still read 105 deg met.
+The deck now prints ``follower_phase_margin``, and ``benches/loop_step.py`` reads both levels back
+from the deck's log and prints ``phase_margin`` as the worst of the three loops. The clean run at tt
+(``signoff sim signoff/saawta.toml loop --corner tt``) now gives 75.6 deg, set by the follower,
+and the planted capacitor gives -7.0 deg, so ``tests/faults/miller_capacitor.patch`` is caught
+by the row.

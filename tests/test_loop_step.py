@@ -203,17 +203,65 @@ def test_silent_injection_fails():
 
 # the script
 
+def deck_log(folder, *margins):
+    """A deck log with the follower margins printed as ngspice prints them."""
+    lines = ["output follower loop, winner at 0.8 V"]
+    for margin in margins:
+        lines.append(f"follower_phase_margin = {margin}")
+    (folder / loop_step.DECK_LOG).write_text("\n".join(lines) + "\n")
+
+
 def test_script_prints_the_margin(tmp_path):
-    print("script on a recorded loop")
+    print("script on a recorded loop, followers well clear")
     loop = Loop(1e-4, 100e6)
     crossing, expected = loop.margin()
     write(tmp_path / loop_step.DATA, *record(loop))
+    deck_log(tmp_path, "1.200000000e+02", "1.300000000e+02")
     done = run_script(tmp_path)
     assert done.returncode == 0, done.stderr
     values = printed(done.stdout)
     assert values["phase_margin"] == pytest.approx(expected, abs=1.5)
+    assert values["extractor_phase_margin"] == pytest.approx(expected, abs=1.5)
     assert values["extractor_crossing_mhz"] == pytest.approx(crossing / 1e6, rel=0.05)
     assert "extractor_low_gain_db" in values
+
+
+@pytest.mark.parametrize("margins", [("-6.97", "45.5"), ("45.5", "-6.97")])
+def test_worst_follower_sets_the_margin(tmp_path, margins):
+    print(f"script with follower margins {margins}")
+    write(tmp_path / loop_step.DATA, *record(Loop(1e-4, 100e6)))
+    deck_log(tmp_path, *margins)
+    done = run_script(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert printed(done.stdout)["phase_margin"] == pytest.approx(-6.97)
+
+
+def test_follower_margins_in_both_orders(tmp_path):
+    print("follower margins read in the order printed")
+    deck_log(tmp_path, "62.7", "-180")
+    assert loop_step.follower_margins(tmp_path / loop_step.DECK_LOG) == [62.7, -180.0]
+    deck_log(tmp_path, "-180", "62.7")
+    assert loop_step.follower_margins(tmp_path / loop_step.DECK_LOG) == [-180.0, 62.7]
+
+
+def test_missing_deck_log_fails(tmp_path):
+    print("script without the deck log")
+    write(tmp_path / loop_step.DATA, *record(Loop(1e-4, 100e6)))
+    done = run_script(tmp_path)
+    assert done.returncode == 1
+    assert "no deck log" in done.stderr
+
+
+@pytest.mark.parametrize("margins, message", [
+    (("62.7",), "1 follower margins"),
+    (("62.7", "nan"), "is nan"),
+    (("62.7", "6x.1"), "not a number"),
+])
+def test_garbled_follower_margins_fail(tmp_path, margins, message):
+    print(f"follower margins {margins}")
+    deck_log(tmp_path, *margins)
+    with pytest.raises(loop_step.MeasurementError, match=message):
+        loop_step.follower_margins(tmp_path / loop_step.DECK_LOG)
 
 
 def test_missing_file_fails(tmp_path):
