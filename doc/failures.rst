@@ -248,3 +248,22 @@ from the deck's log and prints ``phase_margin`` as the worst of the three loops.
 (``signoff sim signoff/saawta.toml loop --corner tt``) now gives 75.6 deg, set by the follower,
 and the planted capacitor gives -7.0 deg, so ``tests/faults/miller_capacitor.patch`` is caught
 by the row.
+
+The conversion control missed setup at the cold slow corner
+-----------------------------------------------------------
+
+With ``ss_100C_1v60`` as the flow's slow corner, sign-off timing gave +0.22 ns at 100 C but
+-0.39 ns with ``ss_n40C_1v60``, on the live path from ``win`` to ``code``. At 1.60 V the ss cells
+are slower cold than hot, and the flow's port buffering had picked ``clkdlybuf4s15_1`` delay
+buffers, which repair cannot swap because the platform matches cell footprints. The flow now
+repairs at the -40 C views and buffers the ports with ``buf_2``. With setup and hold margins of
+0.5 and 0.25 ns in the flow, the routed block gives 0.28 ns of setup slack at the slow corner and
+0.18 ns of hold slack at the fast corner, with the 5 % derate (``benches/flow.py``).
+
+The reset test first read unknown flops
+---------------------------------------
+
+The testbench set ``rst_n`` to 0 in its declaration, so Icarus never saw a falling edge on it
+and the flops stayed unknown until the first clock edge. Both testbenches now drive ``rst_n``
+from X to 0 at 1 ns. The reset test was checked on a scratch copy of the RTL with one reset
+assignment removed, where it counted 20 unknown outputs.

@@ -99,7 +99,7 @@ corners leave out (`benches/crossings.toml`).
 | `iref` | analog input | 10 uA sunk from the pin into the bias mirror |
 | `out` | analog output | copy of the winning input, 1 pF load, valid from the decision until the next decision |
 | `clk` | digital input | 160 MHz, 16 ticks a conversion |
-| `rst_n` | digital input | asynchronous reset, active low |
+| `rst_n` | digital input | reset, active low; asserted asynchronously, released from a register on `clk` (the flow times its release like the other inputs) |
 | `code[2:0]`, `valid` | digital output | live winner code, `valid` high while exactly one latch is set |
 | `code_q[2:0]`, `valid_q`, `done` | digital output | registered result, `valid_q` only for one set latch, `done` one clock wide at tick 1 |
 
