@@ -86,7 +86,8 @@ severity, the fix, and the bench or run that covers it. Bench names are those of
      - gives a wrong valid code
      - The latches freeze one tick before capture, ``win[7:0]`` is registered, the code is
        encoded from the register and ``valid_q`` needs a one-hot vector.
-     - ``rtl/saawta_ctrl.sv``; the logic bench case is not built yet (``signoff/pending``)
+     - ``logic`` cases with a latch that sets 1 ps before, at and 1 ps after the capture edge
+       (``logic_bench``)
    * - R11
      - A planted latch fault that lowers the reference makes decisions faster, so no maximum row
        can catch it.
