@@ -9,6 +9,7 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
 include rtl/rtl.mk
+include doc/doc.mk
 
 .PHONY: all demo sim test check benches layout layout-plot crossings clean
 

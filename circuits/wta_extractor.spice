@@ -16,7 +16,7 @@ xloado xo vc so vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=2
 * same size as the reference path's load, which has no resistor, so vr sits 35 to 80 mV above
 * the sampled drain; 9 um2 of gate each on vc
 
-* load degeneration, 8 kohm
+* load degeneration, 9.5 kohm at tt (l 8.6 um of high-sheet poly)
 xdeg0 vdd s0 vss sky130_fd_pr__res_high_po_0p35 l=8.6
 xdeg1 vdd s1 vss sky130_fd_pr__res_high_po_0p35 l=8.6
 xdeg2 vdd s2 vss sky130_fd_pr__res_high_po_0p35 l=8.6

@@ -166,7 +166,7 @@ severity, the fix, and the bench or run that covers it. Bench names are those of
      - The extractor loop rang: 13 deg at tt from a step response with 69 % overshoot, 13 to 25
        deg over the corners. A ringing maximum loop risks a wrong winner near a tie.
      - blocks phase margin
-     - Each load has an 8 kohm poly resistor under its source, each follower is split into a
+     - Each load has a 9.5 kohm poly resistor (at tt) under its source, each follower is split into a
        latch half and a half into ``sum``, and the shifter's sink mirrors ``sum`` five to one, with a
        fixed source into ``vc`` beside it. The f source is W 116 um L 0.5 um. The loop is measured
        by Tian's method from the compare state of a transient (``doc/failures.rst``). At ss_cold
@@ -230,7 +230,7 @@ severity, the fix, and the bench or run that covers it. Bench names are those of
        resistors drop 0.16 V. The sampled path current falls to 16 uA against 19.5 uA at tt. The
        decision bench's headroom prints are taken in the compare phase and do not show it.
      - degrades the sampled boost ratio at ss_cold
-     - Not mended. A 6.5 kohm resistor was run and gave a worse copy error at ff_hot (10.5 mV
+     - Not mended. A resistor 0.8 times as long was run and gave a worse copy error at ff_hot (10.5 mV
        against 4.8 mV over 4 and 8 seeds), so it was not taken (``signoff/pending``).
      - offset rows at ss_cold; ``signoff/pending`` (``tail_sampling_headroom``)
    * - R30

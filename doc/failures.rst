@@ -117,7 +117,7 @@ recorded above. Five more were made on the way to the present extractor (loop be
    and none came at ss_hot, because drain capacitance slows the losers' separation.
 3. More follower current, or a faster shifter, alone changed nothing (15 to 17 deg). Node ``f``,
    loaded by the W 200 um L 1 um source running near triode, lagged as before.
-4. An 8 kohm poly resistor under each load's source, with the tracking sink and an f source of
+4. A 9.5 kohm (at tt) poly resistor under each load's source, with the tracking sink and an f source of
    W 116 um L 0.5 um, reached about 50 deg. The step response then read 4 to 8 deg, because the
    output path's drain gives a second, slow route into the winner's drain and the response is
    no longer second order. The loop bench now takes the loop gain by Tian's method at the wire
@@ -147,7 +147,7 @@ only about 7 uA of the followers' 13 uA against the 7.5 uA reference. The fixed 
 at ff_hot is then 4.8 mV at most over 8 seeds, and the decision time at ff_hot 18.1 ns instead of
 23.0 ns (extracted array). Over the 40 seeds of the CI run, seed 32 still set no latch in one copy
 conversion and seed 34 gave 15.3 mV, so the row stays open. A latch whose trip follows the
-followers' real current, or followers that leak less at ff_hot, is the next step. A 6.5 kohm load resistor, tried against R29, gave 10.5 mV over 4 seeds
+followers' real current, or followers that leak less at ff_hot, is the next step. A load resistor 0.8 times as long, tried against R29, gave 10.5 mV over 4 seeds
 and was not kept.
 
 The held output moved when the next conversion started

@@ -1,0 +1,279 @@
+"""Tests of the datasheet's figures"""
+
+import json
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = Path(__file__).resolve().parent / "cases" / "datasheet"
+RUN = CASE / "run"
+sys.path.insert(0, str(ROOT / "doc"))
+
+import datasheet_plots as plots  # noqa: E402
+
+
+@pytest.fixture
+def run(tmp_path):
+    copy = tmp_path / "run"
+    shutil.copytree(RUN, copy)
+    return copy
+
+
+def cells_of(text, label):
+    """The cells of one characteristics row, label first."""
+    lines = text.splitlines()
+    start = lines.index(f"   * - {label}")
+    cells = [label]
+    for line in lines[start + 1:]:
+        if not line.startswith("     - "):
+            break
+        cells.append(line[len("     - "):])
+    return cells
+
+
+# values.csv
+
+def test_corner_is_read_from_each_kind_of_where():
+    assert plots.corner_of("ss_hot, sigma of 40 samples") == "ss_hot"
+    assert plots.corner_of("ff_hot sample 32") == "ff_hot"
+    assert plots.corner_of("tt") == "tt"
+    with pytest.raises(plots.InputError):
+        plots.corner_of("sample 3 of tt")
+
+
+def test_values_keep_their_corners_in_order():
+    rows = plots.read_values(RUN / "spec" / "values.csv")
+    assert plots.corners_of(rows) == ["tt", "ff_hot"]
+    assert plots.row_values(rows, "decision_time") == {"tt": [13.0], "ff_hot": [18.0]}
+
+
+def test_values_with_a_bad_number_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ndecision_time,tt,fast,ns,schematic\n")
+    with pytest.raises(plots.InputError, match="not a number"):
+        plots.read_values(path)
+
+
+def test_values_with_other_columns_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,value,unit\ndecision_time,13,ns\n")
+    with pytest.raises(plots.InputError, match="columns"):
+        plots.read_values(path)
+
+
+def test_values_with_a_short_line_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ndecision_time,tt,13\n")
+    with pytest.raises(plots.InputError):
+        plots.read_values(path)
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(plots.InputError, match="missing"):
+        plots.read_values(tmp_path / "values.csv")
+
+
+# logs
+
+def test_only_printed_figures_are_read(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("tv_c1               =  1.8e-07\nout_settle = 20.5\nnote: a = b c\nout_settle = 26\n")
+    assert plots.read_figures(path) == {"out_settle": [20.5, 26.0]}
+
+
+def test_a_garbled_figure_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("supply_current = nan\n")
+    with pytest.raises(plots.InputError):
+        plots.read_figures(path)
+
+
+def test_offsets_give_their_known_sigmas():
+    seeds = plots.channel_offsets(RUN, "tt")
+    assert len(seeds) == 3
+    sigmas = plots.channel_sigmas(seeds)
+    assert sigmas[5] == pytest.approx(2.0, abs=1e-9)
+    assert sigmas[0] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_offsets_that_disagree_with_values_fail():
+    listed = {f"offset_sigma_ch{k}": {"tt": [1.0]} for k in range(8)}
+    with pytest.raises(plots.InputError, match="channel 5"):
+        plots.check_sigmas([1.0] * 5 + [2.0] + [1.0] * 2, listed, "tt")
+
+
+def test_a_seed_without_a_channel_fails(run):
+    log = run / "spec" / "mismatch" / "tt_sample_2" / "command.log"
+    log.write_text(log.read_text().replace("offset_ch7", "offset_chx"))
+    with pytest.raises(plots.InputError, match="offset_ch7"):
+        plots.channel_offsets(run, "tt")
+
+
+def test_a_missing_mismatch_log_fails(run):
+    (run / "spec" / "mismatch" / "ff_hot_sample_3" / "command.log").unlink()
+    with pytest.raises(plots.InputError, match="ff_hot_sample_3"):
+        plots.channel_offsets(run, "ff_hot")
+
+
+def test_extracted_and_schematic_cells_are_told_apart():
+    sources = plots.cell_sources(RUN / "spec" / "decision" / "tt" / "cells.spice")
+    assert sources == {"wta_array": "extracted (Magic)", "wta_latch": "schematic", "wta_bias": "schematic"}
+
+
+def test_copy_error_names_the_seed_without_a_latch():
+    summary = plots.worst_copy([(1, 1000.0), (2, 3.0), (3, 16.0)])
+    assert summary["worst_measured"] == 16.0
+    assert summary["no_latch"] == [1]
+    assert plots.worst_copy([(1, 16.0), (2, 3.0)])["worst_measured"] == 16.0
+    assert plots.worst_copy([(1, 3.0), (2, 16.0)])["worst_measured"] == 16.0
+
+
+def test_extractor_margin_or_its_reason():
+    margin, crossing, reason = plots.extractor_margin(RUN / "spec" / "loop" / "tt" / "post.log")
+    assert (margin, crossing, reason) == (105.1, 18.45, "")
+    margin, _, reason = plots.extractor_margin(RUN / "spec" / "loop" / "ff_hot" / "post.log")
+    assert margin is None and "below 1" in reason
+
+
+def test_a_post_log_with_neither_fails(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text("loop_step:    5.0 MHz  |T|    1.3  phase  -20.0 deg\n")
+    with pytest.raises(plots.InputError):
+        plots.extractor_margin(path)
+
+
+def test_rival_seeds_count_a_failed_run_as_wrong():
+    right, total, failures = plots.rival_seeds(RUN, "ff_hot")
+    assert (right, total, failures) == (2, 3, [(2, "no decision")])
+    assert plots.rival_seeds(RUN, "tt") == (0, 0, [])
+
+
+def test_stretch_rows_come_from_the_notes():
+    report = plots.read_report(RUN / "report.json")
+    stretch = {row["name"]: row["status"] for row in report["rows"] if row["status"].startswith("stretch")}
+    assert stretch == {"offset_sigma_ch5_stretch": "stretch missed", "offset_sigma_ch1_stretch": "stretch met"}
+
+
+def test_a_garbled_report_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"verdict": "OPEN", "version": "1.6c", "checks": {}}))
+    with pytest.raises(plots.InputError, match="garbled"):
+        plots.read_report(path)
+
+
+def test_limits_carry_their_units():
+    limits = plots.read_limits([CASE / "limits.toml"])
+    assert limits == {"decision_time": "at most 25 ns", "offset_pair_0_1": "at least -9 mV, at most 9 mV"}
+
+
+# model points
+
+def test_model_points_are_read_by_column():
+    points, missing = plots.model_points(RUN, ["tt", "ff_hot"])
+    assert missing == []
+    assert points["tt"][0] == (5.0, 0.805, 23.0, 24.15)
+    assert len(points["ff_hot"]) == 10
+
+
+def test_a_large_lead_stays_in_the_low_series():
+    points, _ = plots.model_points(RUN, ["tt"])
+    split = plots.level_series(points["tt"])
+    assert [point[0] for point in split["0.8 V"]] == [5.0, 9.0, 20.0, 50.0, 200.0]
+    assert [point[1] for point in split["1.2 V"]] == [1.2] * 5
+    assert split["0.8 V"][-1][1] == pytest.approx(1.0)
+
+
+def test_missing_model_points_are_named(run):
+    shutil.rmtree(run / "spec" / "model" / "ff_hot")
+    points, missing = plots.model_points(run, ["tt", "ff_hot"])
+    assert list(points) == ["tt"]
+    assert missing == [str(run / "spec" / "model" / "ff_hot" / "*.csv")]
+
+
+def test_model_points_without_their_columns_fail(run):
+    path = run / "spec" / "model" / "tt" / "model_points.csv"
+    path.write_text("conversion,lead,transistor_ns\n1,5,21\n")
+    with pytest.raises(plots.InputError, match="lead_mV"):
+        plots.model_points(run, ["tt"])
+
+
+# characteristics
+
+def test_characteristics_pick_the_worst_at_each_corner():
+    data = plots.collect(RUN)
+    text = plots.characteristics(data, "python3 doc/datasheet_plots.py RUN", [], {})
+    assert cells_of(text, "Residual offset sigma, worst channel")[2:] == ["2.000 mV", "1.500 mV"]
+    assert cells_of(text, "Tie between two channels, mean and three sigma, worst pair")[2:] == ["4.00 mV", "2.50 mV"]
+    assert cells_of(text, "Copy error, worst seed")[2:] == ["7.5 mV", "16.0 mV, no latch in seed 1"]
+    assert cells_of(text, "Output follower phase margin, worst level")[2:] == ["75.5 deg", "62.0 deg"]
+    assert cells_of(text, "Tail headroom in the compare phase, worst input")[2:] == ["234 mV", "480 mV"]
+    assert cells_of(text, "Extractor headroom, worst input")[2:] == ["74 mV", "52 mV"]
+    assert cells_of(text, "Supply current, average at 10 MS/s")[2:] == ["500 uA", "560 uA (function log)"]
+    assert cells_of(text, "Output within 15 mV after valid, worst full-range step")[2:] == ["21.5 ns", "24.0 ns"]
+
+
+def test_characteristics_name_the_run_and_the_netlists():
+    data = plots.collect(RUN)
+    text = plots.characteristics(data, "python3 doc/datasheet_plots.py RUN", [], {})
+    assert text.startswith(".. Generated by doc/datasheet_plots.py")
+    assert "python3 doc/datasheet_plots.py RUN" in text
+    assert f"``{RUN}``" in text
+    assert "``wta_array`` is simulated from its extracted layout" in text
+
+
+def test_characteristics_state_missed_rows():
+    data = plots.collect(RUN)
+    text = plots.characteristics(data, "command", [], {})
+    assert cells_of(text, "``copy_error``")[1] == "missed"
+    assert cells_of(text, "``phase_margin``")[1] == "no value"
+    assert cells_of(text, "``logic_bench``")[1] == "not built"
+    assert cells_of(text, "``offset_sigma_ch5_stretch``")[1] == "stretch missed"
+
+
+def test_characteristics_list_the_open_rows():
+    data = plots.collect(RUN)
+    text = plots.characteristics(data, "command", [], {})
+    line = next(line for line in text.splitlines() if line.startswith("In this run these rows are open"))
+    assert "``copy_error`` (missed)" in line
+    assert "``phase_margin`` (no value)" in line
+    assert "``logic_bench`` (not built)" in line
+    assert "``offset_sigma_ch5_stretch`` (stretch missed)" in line
+    assert "decision_time" not in line and "offset_sigma_ch1_stretch" not in line
+
+
+def test_characteristics_say_when_the_model_figure_is_missing():
+    data = plots.collect(RUN)
+    text = plots.characteristics(data, "command", ["spec/model/tt/*.csv"], {})
+    assert "decision_lead.png" not in text
+    assert "spec/model/tt/*.csv" in text
+
+
+# whole script
+
+def test_the_script_writes_its_files(tmp_path):
+    pytest.importorskip("matplotlib")
+    code = plots.main([str(RUN), "--out", str(tmp_path), "--limits", str(CASE / "limits.toml")])
+    assert code == 0
+    for name in ("characteristics.rst", "offset_histogram.png", "decision_lead.png"):
+        assert (tmp_path / name).stat().st_size > 0
+    assert (tmp_path / "offset_histogram.png").stat().st_size < 100_000
+
+
+def test_the_script_fails_without_model_points(run, tmp_path, capsys):
+    pytest.importorskip("matplotlib")
+    shutil.rmtree(run / "spec" / "model")
+    out = tmp_path / "out"
+    code = plots.main([str(run), "--out", str(out), "--limits", str(CASE / "limits.toml")])
+    assert code == 1
+    assert "missing the model bench's points" in capsys.readouterr().err
+    assert not (out / "decision_lead.png").exists()
+
+
+def test_the_script_fails_on_a_garbled_run(run, tmp_path, capsys):
+    (run / "spec" / "values.csv").write_text("garbage\n")
+    code = plots.main([str(run), "--out", str(tmp_path), "--limits", str(CASE / "limits.toml")])
+    assert code == 1
+    assert "columns" in capsys.readouterr().err
