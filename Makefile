@@ -10,6 +10,7 @@ PYTHON ?= python3
 
 include rtl/rtl.mk
 include doc/doc.mk
+include model/model.mk
 
 .PHONY: all demo sim test check benches layout layout-plot crossings clean
 

@@ -267,3 +267,31 @@ The testbench set ``rst_n`` to 0 in its declaration, so Icarus never saw a falli
 and the flops stayed unknown until the first clock edge. Both testbenches now drive ``rst_n``
 from X to 0 at 1 ns. The reset test was checked on a scratch copy of the RTL with one reset
 assignment removed, where it counted 20 unknown outputs.
+
+The first model equation could not fit the transistors
+------------------------------------------------------
+
+A decision time of a latch delay plus a charge over the lead fitted none of the corners, because
+decisions stop below a threshold lead and the number of close rivals matters as much as the
+lead. The model now integrates the winner's share of the extractor current in excess of a trip
+share, with the share set by every rival through an exponential of its distance. A lead that
+never decides on the transistors must also never decide in the model, with a 10 % margin on the
+time before ``freeze``, and a point decided by only one of them counts 100 % in ``agreement``.
+An early fit penalty could reach zero for a decided point that the model missed, and the fit of
+the planted latch fault at ff_hot then gave a 938 ns race delay. The penalty is now at least 1,
+with a test, and the fit restarts from its best point to leave local minima.
+
+The first latch fault slowed nothing
+------------------------------------
+
+The planned slip, the latch's regeneration pair at a tenth of its width, moved the latch delay by
+0.06 ns at tt, so no model row could catch it. The planted fault is now the latch's reference
+copy typed at W 4 um against its W 3 um diode, which raises every trip by a third. It lifts the
+model's decision time at ff_hot from 15.9 ns to 30.6 ns (model bench on a patched copy).
+
+The model was too slow for a long record
+----------------------------------------
+
+With a fixed 20 ps step, Icarus took 31 s for 200 conversions. The model now steps at 0.05 ns only
+while the race, a latch or the copy moves, and waits for the next event otherwise, which takes
+2.5 s for 200 conversions.
