@@ -73,9 +73,9 @@ capacitance. Its picture is `doc/wta_array_layout.png`.
 
 ## Set-up
 
-The project needs ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog 13, Magic, Python 3
-with pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on
-the machine. signoff runs the benches at the corners of `signoff/saawta.limits.toml` and judges
+The project needs ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog 13, Magic, Yosys,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with pytest, the SKY130 PDK under
+`$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. signoff runs the benches at the corners of `signoff/saawta.limits.toml` and judges
 every row. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
@@ -87,8 +87,11 @@ Two commands do all the set-up on a fresh machine:
 `make sim BENCH=decision CORNER=ss_cold` runs one bench at one corner, `make benches`
 rewrites the generated conversion benches from `tools/make_benches.py`, `make layout` draws the
 input array into `build/layout/`, `make layout-plot` redraws `doc/wta_array_layout.png` from it,
-and `make crossings` runs the short benches at the crossings of the ranges that the locked
-corners leave out (`benches/crossings.toml`).
+`make crossings` runs the short benches at the crossings of the ranges that the locked
+corners leave out (`benches/crossings.toml`), `make model-record` runs 10,000 conversions on the
+real-number model at each corner's parameters, `make noise` estimates the input-referred noise
+at tt, and `make datasheet DATASHEET_RUN=DIR` redraws the datasheet's tables and plots from a
+sign-off run folder. The user guide is `doc/datasheet.rst`.
 
 ## Ports
 
@@ -124,9 +127,10 @@ from the conversion control and returns `win0` ... `win7` to it.
 |---|---|
 | `circuits/` | one block a file: `wta_slice`, `wta_array`, `wta_extractor`, `wta_latch`, `wta_follower`, `wta_bias`, `wta_drivers` and the macro `saawta` |
 | `rtl/` | the conversion control `saawta_ctrl.sv` and its build fragment |
-| `benches/` | ngspice decks, the mismatch command bench and the loop bench's step-response script |
+| `model/` | the real-number model `saawta_model.sv`, its typical parameters, its testbench and the long record |
+| `benches/` | ngspice decks, the mismatch, rival and model command benches, the loop bench's script, the Icarus testbenches of the conversion control and its stock OpenROAD flow (`benches/flow/`) |
 | `tools/` | the beta-mismatch tool and the generator of the conversion benches |
 | `layout/` | the Magic script that draws the input array from the PDK's device generators |
-| `tests/` | tests of the project's own measurements and tools, with their inputs in `tests/cases/` and the planted layout fault in `tests/faults/` |
+| `tests/` | tests of the project's own measurements and tools, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the two configurations (`saawta.toml` for the macro, `wta_array.toml` for the drawn array), the copies of the locked limits and the pending list |
-| `doc/` | the design review table, the design notes and the layout picture with its generator |
+| `doc/` | the datasheet with its generated characteristics and plots, the design review table, the design notes and the layout picture, each with its generator |
