@@ -10,17 +10,9 @@ import sys
 from pathlib import Path
 
 from mismatch import ROOT, MeasurementError, first_crossing, interpolate, setting, simulate
+from rivals_mismatch import (CLOCK_DELAY, CONVERSION, FIRST_TICK, INPUT_DELAY, INPUT_EDGE,
+                             READ_TICK, RELEASE, STEP, TICK)
 from wrdata import column, read_wrdata
-
-TICK = 6.25
-CONVERSION = 16 * TICK
-CLOCK_DELAY = 1.0
-RELEASE = 20.0
-FIRST_TICK = 26.0
-INPUT_DELAY = 7.0
-INPUT_EDGE = 1.0
-READ_TICK = 15.7
-STEP = 0.2
 
 # The conversion control releases the latches two ticks after az opens
 LATCH_RELEASE = 2 * TICK
@@ -179,11 +171,16 @@ def decision_time(time, data, start):
 def transistor_decisions(data, conversions):
     """Decision time (ns) of every measured conversion, None without a valid code, FAILED_TIME for a wrong one."""
     time = [value * 1e9 for value in data[next(iter(data))]]
+    return judged(conversions, lambda conversion: (
+        registered_code(time, data, conversion["start"] + READ_TICK * TICK),
+        decision_time(time, data, conversion["start"])))
+
+
+def judged(conversions, outcome):
+    """Decision time of each measured conversion from its (code, time) outcome."""
     times = {}
     for conversion in filter(lambda conversion: conversion["measured"], conversions):
-        start = conversion["start"]
-        code = registered_code(time, data, start + READ_TICK * TICK)
-        taken = decision_time(time, data, start)
+        code, taken = outcome(conversion)
         if code is None:
             times[conversion["index"]] = None
         elif code != conversion["winner"] or taken is None:
@@ -488,16 +485,7 @@ def run_model(folder, parameters_folder, parameters_name, stimulus, count, seed,
 
 def model_decisions(results, conversions):
     """Model decision time of every measured conversion, None without a valid code, FAILED_TIME for a wrong one."""
-    times = {}
-    for conversion in filter(lambda conversion: conversion["measured"], conversions):
-        code, taken = results[conversion["index"]]
-        if code is None:
-            times[conversion["index"]] = None
-        elif code != conversion["winner"] or taken is None:
-            times[conversion["index"]] = FAILED_TIME
-        else:
-            times[conversion["index"]] = taken
-    return times
+    return judged(conversions, lambda conversion: results[conversion["index"]])
 
 
 def shown(taken):
