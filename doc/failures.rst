@@ -295,3 +295,24 @@ The model was too slow for a long record
 With a fixed 20 ps step, Icarus took 31 s for 200 conversions. The model now steps at 0.05 ns only
 while the race, a latch or the copy moves, and waits for the next event otherwise, which takes
 2.5 s for 200 conversions.
+
+Where the copy error fails at ff_hot
+------------------------------------
+
+Both seeds that miss ``copy_error`` at ff_hot (32 and 34 of the CI run) fail in the same
+conversion: channel 7 at 0.82 V with the rest at 0.80 V, right after a conversion at 1.2 V. The
+traces of ``signoff sim signoff/saawta.toml mismatch --corner ff_hot --samples 34`` on the
+extracted array show the cause. In seed 32 channel 7's drain pulls away from channel 6's by only
+about 5 mV a nanosecond at first and then stalls, because its residual offset costs it about
+3 mV of the 20 mV lead, and no latch sets before ``freeze``. In seed 34 the latch sets 32 ns after
+``az`` opens. The selector then joins the held ``sel`` node (at the previous copy, 1.22 V) to
+``in7``, which jumps by 155 mV and recovers through the 5 kohm source within about 12 ns. The
+follower slews 0.4 V down at 0.024 V/ns (its 30 uA tail on the 1.06 pF Miller capacitor),
+undershoots by 20 mV, and is 15.3 mV off at the check. A faster follower would mend seed 34 but
+not seed 32, which needs a faster decision at 0.8 V at ff_hot.
+
+A fourth attempt lowered every latch reference from 7.4 to 6.7 uA (``xir`` W 9 um in place of
+10 um). At ff_hot seed 34 then settled within 4.9 mV and seed 32 still set no latch, but
+``near_rival_mismatch`` fell from 73 to at most 46 right runs of 80: at ss_cold both rivals
+9 mV apart now clear the lower reference, and the measure of the decision fails in 26 seeds. The
+reference was put back.
