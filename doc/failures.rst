@@ -313,6 +313,6 @@ not seed 32, which needs a faster decision at 0.8 V at ff_hot.
 
 A fourth attempt lowered every latch reference from 7.4 to 6.7 uA (``xir`` W 9 um in place of
 10 um). At ff_hot seed 34 then settled within 4.9 mV and seed 32 still set no latch, but
-``near_rival_mismatch`` fell from 73 to at most 46 right runs of 80: at ss_cold both rivals
-9 mV apart now clear the lower reference, and the measure of the decision fails in 26 seeds. The
-reference was put back.
+``near_rival_mismatch`` fell from 73 to 46 right runs of 80: in 30 runs (25 of them at ss_cold)
+one of the two conversions gave no decision that the bench could time, and 4 runs got one order
+wrong. The reference was put back.
