@@ -1,6 +1,7 @@
 # Datasheet figures and the noise estimate
 
 DATASHEET_RUN ?= build/signoff/saawta
+DATASHEET_NAME ?= the sign-off run in
 NOISE_BUILD ?= build/noise
 NOISE_FIGURES := poly_noise_ratio switch_trk_noise_ratio switch_az_noise_ratio switch_sel_noise_ratio \
 	sampled_noise_uv ktc_noise_uv attenuation compare_noise_uv input_noise_uv compare_density_nv
@@ -10,7 +11,7 @@ NOISE_FIGURES := poly_noise_ratio switch_trk_noise_ratio switch_az_noise_ratio s
 # Redraw the plots and doc/characteristics.rst from one sign-off run
 datasheet:
 	$(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) doc/datasheet_plots.py $(DATASHEET_RUN)
+	$(PYTHON) doc/datasheet_plots.py $(DATASHEET_RUN) --name "$(DATASHEET_NAME)"
 
 # Estimate the input-referred noise at tt from .noise and the sampled noise. ngspice exits
 # with 0 after an error in its control section, so the log is checked for every figure.

@@ -222,6 +222,13 @@ def test_characteristics_name_the_run_and_the_netlists():
     assert "python3 doc/datasheet_plots.py RUN" in text
     assert f"``{RUN}``" in text
     assert "``wta_array`` is simulated from its extracted layout" in text
+    assert "come from the sign-off run in" in text
+
+
+def test_characteristics_take_the_given_name_of_the_run():
+    data = plots.collect(RUN)
+    text = plots.characteristics(data, "command", [], {}, "the CI run of commit 0123abc, in")
+    assert f"come from the CI run of commit 0123abc, in ``{RUN}``" in text
 
 
 def test_characteristics_state_missed_rows():
