@@ -27,7 +27,9 @@ COPY_LEAD_IN = (1.2, 3)
 COPY_PLAN = [(1.0, 5), (1.2, 2), (0.8, 7), (1.0, 0)]
 COPY_CHECK = 15.9 * TICK
 FAILED_COPY = 1000.0
-STEP = 0.2
+# A 0.4 ns cap on the time step keeps CI near its 30 minutes. Against 0.2 ns it moved the
+# offsets by under 6 uV and the copy error by up to 0.5 mV (ff_hot, seeds 1 to 34).
+STEP = 0.4
 
 # The array comes with the cells, extracted or as its schematic
 LEVELS = ["saawta"]

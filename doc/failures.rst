@@ -316,3 +316,13 @@ A fourth attempt lowered every latch reference from 7.4 to 6.7 uA (``xir`` W 9 u
 ``near_rival_mismatch`` fell from 73 to 46 right runs of 80: in 30 runs (25 of them at ss_cold)
 one of the two conversions gave no decision that the bench could time, and 4 runs got one order
 wrong. The reference was put back.
+
+CI ran past its 30 minutes
+--------------------------
+
+With the model, the flow and three planted faults added, the whole CI run took 35 minutes on
+8 cores: 28 minutes of benches and 6 of faults. The mismatch bench takes half of the CPU time
+(160 runs of about 45 s), so its time step was capped at 0.4 ns in place of 0.2 ns, which makes
+a run about a third shorter. Over seeds 1 and 2 at tt and seeds 1 to 34 at ff_hot, the offsets
+moved by less than 6 uV and the copy error by up to 0.5 mV. Seed 34 at ff_hot, which gave 15.3 mV
+at the finer step, gives 15.0 mV, so it stays at the limit and the row stays listed as missed.
