@@ -19,7 +19,11 @@ STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|missed) on [^:]*: (.*)$")
 CELL_LINE = re.compile(r"^\* (wta_\w+)(, extracted by (\w+))?\s*$")
 FAILED_COPY = 1000.0
 CHANNELS = 8
-HIGH_SERIES_LEVEL = 1.1
+# The model bench's series: seven equal rivals with the winner near 0.8 V, the same at 1.2 V,
+# and one rival under a winner at 1.2 V, with the label and colour each is drawn in
+SERIES = {"low": ("seven rivals, near 0.8 V", "tab:blue"),
+          "high": ("seven rivals, at 1.2 V", "tab:red"),
+          "single": ("one rival, at 1.2 V", "tab:green")}
 MODEL_COLUMNS = ["lead_mV", "winner_level_V", "transistor_ns", "model_ns"]
 
 
@@ -243,8 +247,8 @@ def extractor_margin(path):
         raise InputError(f"{path} is missing")
     text = path.read_text(errors="replace")
     figures = read_figures(path)
-    if "phase_margin" in figures:
-        return figures["phase_margin"][-1], figures.get("extractor_crossing_mhz", [None])[-1], ""
+    if "extractor_phase_margin" in figures:
+        return figures["extractor_phase_margin"][-1], figures.get("extractor_crossing_mhz", [None])[-1], ""
     reasons = [line.strip() for line in text.splitlines() if "below 1" in line or "no crossing" in line]
     if not reasons:
         raise InputError(f"{path} prints neither a phase margin nor a reason")
@@ -268,36 +272,41 @@ def rival_seeds(run, corner):
 
 
 def model_points(run, corners):
-    """{corner: [(lead mV, level V, transistor ns, model ns)]} from the model bench's CSVs."""
+    """{corner: [(series, lead mV, level V, transistor ns, model ns)]} from the model bench's CSVs."""
     points, missing = {}, []
     for corner in corners:
-        files = sorted((run / "spec" / "model" / corner).glob("*.csv"))
-        chosen = [path for path in files if path.name == "model_points.csv"] or files
-        if not chosen:
-            missing.append(str(run / "spec" / "model" / corner / "*.csv"))
+        path = run / "spec" / "model" / corner / "model_points.csv"
+        if not path.is_file():
+            missing.append(str(path))
             continue
-        path = chosen[0]
         with open(path, newline="") as handle:
             reader = csv.DictReader(handle)
-            absent = [name for name in MODEL_COLUMNS if name not in (reader.fieldnames or [])]
+            absent = [name for name in ["series", *MODEL_COLUMNS] if name not in (reader.fieldnames or [])]
             if absent:
                 raise InputError(f"{path} lacks the columns {', '.join(absent)}")
-            rows = [tuple(number(entry[name], f"{path}, line {line}") for name in MODEL_COLUMNS)
-                    for line, entry in enumerate(reader, start=2)]
+            rows = []
+            for line, entry in enumerate(reader, start=2):
+                if entry["series"] not in SERIES:
+                    raise InputError(f"{path}, line {line}: unknown series {entry['series']!r}")
+                rows.append((entry["series"], *(number(entry[name], f"{path}, line {line}")
+                                                for name in MODEL_COLUMNS)))
         if not rows:
             raise InputError(f"{path} holds no points")
         points[corner] = rows
     return points, missing
 
 
-def level_series(points):
-    """Split (lead, level, transistor, model) points into the series near 0.8 V and near 1.2 V.
+def split_series(points):
+    """{series: (decided points sorted by lead, leads with no decision)}.
 
-    The low series holds the six others at 0.8 V and lifts the winner by the lead, up to 1.0 V
-    for a 200 mV lead; the high series holds the winner at 1.2 V."""
-    low = sorted(point for point in points if point[1] < HIGH_SERIES_LEVEL)
-    high = sorted(point for point in points if point[1] >= HIGH_SERIES_LEVEL)
-    return {"0.8 V": low, "1.2 V": high}
+    A decision time below zero is the bench's mark for a conversion in which no latch set."""
+    split = {}
+    for name in SERIES:
+        chosen = sorted(point[1:] for point in points if point[0] == name)
+        decided = [point for point in chosen if point[2] >= 0 and point[3] >= 0]
+        undecided = sorted({point[0] for point in chosen if point[2] < 0})
+        split[name] = (decided, undecided)
+    return split
 
 
 def collect(run):
@@ -323,8 +332,8 @@ def collect(run):
         loop = bench_log(run, "loop", corner)
         function_figures, hold_figures = read_figures(function), read_figures(hold)
         decision_figures, loop_figures = read_figures(decision), read_figures(loop)
-        if "phase_margin" not in loop_figures:
-            raise InputError(f"{loop} prints no phase_margin")
+        if "follower_phase_margin" not in loop_figures:
+            raise InputError(f"{loop} prints no follower_phase_margin")
         margin, crossing, undecided = extractor_margin(run / "spec" / "loop" / corner / "post.log")
         right, run_seeds, failures = rival_seeds(run, corner)
         data["per_corner"][corner] = {
@@ -335,7 +344,7 @@ def collect(run):
                                  for level in ("0v8", "1v2")),
             "headroom_extractor": min(figure(decision_figures, f"headroom_extractor_{level}", decision)
                                       for level in ("0v8", "1v2")),
-            "follower_margin": min(loop_figures["phase_margin"]),
+            "follower_margin": min(loop_figures["follower_phase_margin"]),
             "extractor_margin": margin,
             "extractor_crossing": crossing,
             "extractor_undecided": undecided,
@@ -525,9 +534,11 @@ def characteristics(data, command, model_missing, limits, name=None):
             ".. figure:: decision_lead.png",
             "   :width: 90%",
             "",
-            "   Decision time against the winner's lead over the runner-up, winner near 0.8 V and near "
-            "1.2 V, from the model bench of this run: transistors (extracted array, other blocks "
-            "schematic) as points and the real-number model as lines.",
+            "   Decision time against the winner's lead over the runner-up, from the model bench of "
+            "this run: seven equal rivals with the winner near 0.8 V and at 1.2 V, and one rival under "
+            "a winner at 1.2 V; transistors (extracted array, other blocks schematic) as points and the "
+            "real-number model as lines. Leads at which no latch set before freeze are named in each "
+            "panel and left out of its curves.",
             "",
         ]
     return "\n".join(lines)
@@ -572,15 +583,19 @@ def draw_leads(points, corners, stamp, path):
                                  sharex=True, sharey=True)
     for index, corner in enumerate(shown):
         axis = axes[index // columns][index % columns]
-        split = level_series(points[corner])
-        for label, colour in (("0.8 V", "tab:blue"), ("1.2 V", "tab:red")):
-            series = split[label]
-            if not series:
-                continue
-            leads = [point[0] for point in series]
-            axis.plot(leads, [point[3] for point in series], "-", color=colour, label=f"model, near {label}")
-            axis.plot(leads, [point[2] for point in series], "o", color=colour, markersize=4,
-                      label=f"transistors, near {label}")
+        notes = []
+        for name, (decided, undecided) in split_series(points[corner]).items():
+            label, colour = SERIES[name]
+            if decided:
+                leads = [point[0] for point in decided]
+                axis.plot(leads, [point[3] for point in decided], "-", color=colour, label=f"model, {label}")
+                axis.plot(leads, [point[2] for point in decided], "o", color=colour, markersize=4,
+                          label=f"transistors, {label}")
+            if undecided:
+                notes.append(f"{name}: none at {', '.join(f'{lead:g}' for lead in undecided)} mV")
+        if notes:
+            axis.text(0.98, 0.96, "no decision\n" + "\n".join(notes), transform=axis.transAxes,
+                      fontsize=6, ha="right", va="top")
         axis.set_xscale("log")
         axis.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
         axis.set_title(corner, fontsize=9)

@@ -326,3 +326,25 @@ With the model, the flow and three planted faults added, the whole CI run took 3
 a run about a third shorter. Over seeds 1 and 2 at tt and seeds 1 to 34 at ff_hot, the offsets
 moved by less than 6 uV and the copy error by up to 0.5 mV. Seed 34 at ff_hot, which gave 15.3 mV
 at the finer step, gives 15.0 mV, so it stays at the limit and the row stays listed as missed.
+
+After the change, the CI run of commit 0d8bb84 took 27 minutes 50 seconds on 8 cores, with the
+benches at 22 minutes and the faults at 5.
+
+The datasheet read the old loop figures
+---------------------------------------
+
+Once the loop bench printed ``follower_phase_margin`` from the deck and ``extractor_phase_margin``
+with their worst as ``phase_margin`` from its script, ``doc/datasheet_plots.py`` still looked for
+``phase_margin`` in the deck's log, found none and stopped; had it gone on, it would have read the
+worst of both loops from the script's log as the extractor's margin. It now reads each loop by its
+own name, and a test gives it a script log with only the worst of both, which must fail.
+
+The plot of decision time against the lead joined unlike conversions
+--------------------------------------------------------------------
+
+The first drawing of ``doc/decision_lead.png`` from a CI run split the model bench's points by the
+winner's level alone, so the single-rival conversions at 1.2 V (13 ns at 9 mV) were joined into
+the line of seven rivals at 1.2 V (26 ns at 9 mV), and the bench's mark for no decision (-1 ns)
+was drawn as a time. The script now splits the points by the bench's ``series`` column, names the
+leads with no decision in each panel and leaves them out of the curves, and fails on a series it
+does not know.

@@ -145,6 +145,13 @@ def test_a_post_log_with_neither_fails(tmp_path):
         plots.extractor_margin(path)
 
 
+def test_the_worst_of_both_loops_is_not_taken_for_the_extractor(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text("phase_margin = 62.7\n")
+    with pytest.raises(plots.InputError):
+        plots.extractor_margin(path)
+
+
 def test_rival_seeds_count_a_failed_run_as_wrong():
     right, total, failures = plots.rival_seeds(RUN, "ff_hot")
     assert (right, total, failures) == (2, 3, [(2, "no decision")])
@@ -174,23 +181,36 @@ def test_limits_carry_their_units():
 def test_model_points_are_read_by_column():
     points, missing = plots.model_points(RUN, ["tt", "ff_hot"])
     assert missing == []
-    assert points["tt"][0] == (5.0, 0.805, 23.0, 24.15)
-    assert len(points["ff_hot"]) == 10
+    assert points["tt"][2] == ("low", 9.0, 0.809, 22.3667, 23.485)
+    assert len(points["ff_hot"]) == 7
 
 
-def test_a_large_lead_stays_in_the_low_series():
-    points, _ = plots.model_points(RUN, ["tt"])
-    split = plots.level_series(points["tt"])
-    assert [point[0] for point in split["0.8 V"]] == [5.0, 9.0, 20.0, 50.0, 200.0]
-    assert [point[1] for point in split["1.2 V"]] == [1.2] * 5
-    assert split["0.8 V"][-1][1] == pytest.approx(1.0)
+def test_series_are_kept_apart_and_no_decision_is_left_out():
+    points, _ = plots.model_points(RUN, ["tt", "ff_hot"])
+    split = plots.split_series(points["tt"])
+    low, low_undecided = split["low"]
+    assert [point[0] for point in low] == [9.0, 20.0, 200.0]
+    assert low[-1][1] == pytest.approx(1.0)
+    assert low_undecided == [5.0]
+    high, _ = split["high"]
+    assert [point[2] for point in high] == [20.3667, 15.6, 12.09]
+    assert split["single"] == ([(9.0, 1.2, 13.0, 12.65)], [])
+    ff_low, ff_undecided = plots.split_series(points["ff_hot"])["low"]
+    assert ff_undecided == [5.0, 9.0] and [point[0] for point in ff_low] == [20.0]
+
+
+def test_an_unknown_series_fails(run):
+    path = run / "spec" / "model" / "tt" / "model_points.csv"
+    path.write_text(path.read_text().replace(",single,", ",double,"))
+    with pytest.raises(plots.InputError, match="double"):
+        plots.model_points(run, ["tt"])
 
 
 def test_missing_model_points_are_named(run):
     shutil.rmtree(run / "spec" / "model" / "ff_hot")
     points, missing = plots.model_points(run, ["tt", "ff_hot"])
     assert list(points) == ["tt"]
-    assert missing == [str(run / "spec" / "model" / "ff_hot" / "*.csv")]
+    assert missing == [str(run / "spec" / "model" / "ff_hot" / "model_points.csv")]
 
 
 def test_model_points_without_their_columns_fail(run):
@@ -253,15 +273,14 @@ def test_characteristics_list_the_open_rows():
 
 def test_characteristics_say_when_the_model_figure_is_missing():
     data = plots.collect(RUN)
-    text = plots.characteristics(data, "command", ["spec/model/tt/*.csv"], {})
+    text = plots.characteristics(data, "command", ["spec/model/tt/model_points.csv"], {})
     assert "decision_lead.png" not in text
-    assert "spec/model/tt/*.csv" in text
+    assert "spec/model/tt/model_points.csv" in text
 
 
 # whole script
 
 def test_the_script_writes_its_files(tmp_path):
-    pytest.importorskip("matplotlib")
     code = plots.main([str(RUN), "--out", str(tmp_path), "--limits", str(CASE / "limits.toml")])
     assert code == 0
     for name in ("characteristics.rst", "offset_histogram.png", "decision_lead.png"):
@@ -270,7 +289,6 @@ def test_the_script_writes_its_files(tmp_path):
 
 
 def test_the_script_fails_without_model_points(run, tmp_path, capsys):
-    pytest.importorskip("matplotlib")
     shutil.rmtree(run / "spec" / "model")
     out = tmp_path / "out"
     code = plots.main([str(run), "--out", str(out), "--limits", str(CASE / "limits.toml")])

@@ -1,7 +1,6 @@
 """Tests of the model bench"""
 
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -254,10 +253,6 @@ def test_missing_parameter_file_fails(tmp_path):
         model.read_parameters(tmp_path / "none.svh")
 
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
-
-
-@needs_icarus
 def test_model_follows_its_equations(tmp_path):
     cases = [(model.LOW, 12e-3, 2, "low"), (model.HIGH, 20e-3, 6, "high"), (model.LOW, 9e-3, 1, "low"),
              (model.HIGH, 9e-3, 4, "single"), (model.LOW, 3e-3, 0, "low")]
@@ -277,7 +272,6 @@ def test_model_follows_its_equations(tmp_path):
             assert simulated[conversion["index"]] == pytest.approx(expected, abs=0.05)
 
 
-@needs_icarus
 def test_model_rejects_a_garbled_stimulus(tmp_path):
     with pytest.raises(MeasurementError, match="garbled"):
         model.run_model(tmp_path, CASES, "params_known.svh", CASES / "stimulus_garbled.txt", 2, 1, 0.0, "garbled")

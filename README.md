@@ -25,11 +25,11 @@ over -40 to 105 C.
 
 ## Results
 
-Every figure below comes from one whole CI run on a fresh clone (`make check`, 28 minutes on
-8 cores): `signoff run signoff/saawta.toml` ended SIGNOFF OPEN, with every failure on
-`signoff/pending`, and `signoff run signoff/wta_array.toml` ended SIGNOFF PASS. The
-input array is simulated from its extracted layout (Magic, capacitance only) in every bench, and
-the other blocks from their schematics. Each bench runs at the four corners of the limits file
+Every figure below comes from one whole CI run of commit 0d8bb84 on a fresh clone (`make check`,
+27 minutes 50 seconds on 8 cores): `signoff run signoff/saawta.toml` ended SIGNOFF OPEN, with
+every failure on `signoff/pending`, and `signoff run signoff/wta_array.toml` ended SIGNOFF PASS.
+The input array is simulated from its extracted layout (Magic, capacitance only) in every bench,
+and the other blocks from their schematics. Each bench runs at the four corners of the limits file
 with the conversion control as RTL in ngspice's d_cosim, and the mismatch rows take 40 fixed
 seeds at each corner. The worst corner is named.
 
@@ -40,18 +40,29 @@ seeds at each corner. The worst corner is named.
 | supply_current | at most 600 uA at tt | 499 uA | tt | `function` |
 | decision_time | at most 25 ns | 18.1 ns (13.2 to 15.9 ns at the other corners) | ff_hot | `decision` |
 | hundred_cycles | 100 of 100 | 100 at every corner | all | `sequence` |
-| offset_sigma_ch0..7 | at most 2 mV (stretch 1 mV) | 1.00 mV (stretch missed on channel 6 by 0.001 mV) | ff_hot | `mismatch`, 40 seeds |
-| copy_error | at most 15 mV in every seed | missed: no latch in seed 32 and 15.3 mV in seed 34; 7.0 mV at most in the other 158 seed-runs | ff_hot | `mismatch`, 40 seeds |
-| phase_margin | at least 50 deg | extractor 105 deg (tt) and 70 deg (ff_hot), not decided at ss_cold and ss_hot (loop gain under 1 at every tone); output follower 62.7 deg or more | ff_hot | `loop` |
+| offset_sigma_ch0..7 | at most 2 mV (stretch 1 mV) | 1.00 mV (stretch missed on channel 6 by 0.002 mV) | ff_hot | `mismatch`, 40 seeds |
+| copy_error | at most 15 mV in every seed | missed: no latch in seed 32; 15.0 mV in seed 34 and 6.6 mV at most in the other 158 seed-runs | ff_hot | `mismatch`, 40 seeds |
+| phase_margin | at least 50 deg, worst of the extractor and the output follower | not decided at ss_cold and ss_hot (extractor loop gain under 1 at every tone); 75.6 deg (tt) and 62.7 deg (ff_hot), both set by the output follower; extractor 105.1 deg (tt) and 69.7 deg (ff_hot) | ff_hot | `loop` |
 | startup | first or second conversion right | first | all | `startup` |
+| model_agreement | at most 15 % | 10.0 % (3.1 to 4.6 % at the other corners) | ff_hot | `model` |
+| decision_time_model | at most 25 ns | 15.9 ns (13.6 to 15.5 ns at the other corners) | ff_hot | `model` |
+| logic_bench | 0 failures | 0 of 88 checks failed | one run | `logic` (Icarus) |
+| reset_test | 0 unknown outputs | 0 | one run | `reset` (Icarus) |
+| route_violations | 0 | 0 | one run | `flow` (OpenROAD, sky130hd) |
+| slack | at least 0 ns with a 5 % derate | 0.185 ns (hold, fast corner) | one run | `flow` |
 | close_rival (own row) | both orders right | 2 of 2 at every corner | all | `rivals` |
 | near_rival (own row) | both orders right | 2 of 2 at every corner | all | `rivals` |
 | near_rival_mismatch (own row) | both orders right in every seed | missed: 34 of 40 seeds at ss_cold, 39 of 40 at ff_hot | ss_cold | `rivals_mismatch`, 40 seeds |
 | offset_pair_I_J (own rows) | mean and 3 sigma within 9 mV | within 4.6 mV | ss_hot | `mismatch`, 40 seeds |
 | out_hold (own row) | within 15 mV from done to the next decision | 3.3 mV; out settles 20 to 26 ns after valid | ff_hot | `hold` |
 | array_function (wta_array) | each of 8 channels wins | 8 of 8 at every corner; DRC and LVS clean | all | `array` |
-| model_agreement, decision_time_model | at most 15 %, 25 ns | not built yet | | |
-| logic_bench, reset_test, route_violations, slack | 0, 0, 0, 0 ns | not built yet | | |
+
+The planted faults of `signoff/saawta.toml` were run in the same CI: the early `trk` fails
+`logic_bench` and the narrow latch reference fails `decision_time_model` (30.6 ns at ff_hot), so
+signoff counts both caught. The Miller capacitor at a tenth takes the output follower to -7.0 deg
+at tt, but signoff counts it as caught only once `phase_margin` passes whole without it, so it
+stands on the pending list. The layout fault of `signoff/wta_array.toml` (one input device drawn
+with the wrong finger count) is caught by LVS.
 
 The short benches were also run once, outside CI, at the crossings of the ranges that the locked
 corners leave out (`make crossings`, extracted array, nominal devices): fast and hot at 1.62 V,
