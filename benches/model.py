@@ -81,7 +81,7 @@ def lead_in():
 
 
 def plan():
-    """The lead-in and the measured conversions, low and high series interleaved, single rivals last."""
+    """The unmeasured lead-in conversions and the measured ones, low and high series interleaved, single rivals last."""
     cases = [(lead, series, base) for lead in LEADS for series, base in (("low", LOW), ("high", HIGH))]
     cases += [(lead, "single", HIGH) for lead in SINGLE_LEADS]
     conversions = [lead_in()]

@@ -519,8 +519,8 @@ def characteristics(data, command, model_missing, limits, name=None):
         f"extracted array, other blocks schematic). The worst channel sigma is "
         f"{max(offsets(corner) for corner in corners):.3f} mV.",
         "",
-        "Decision time against the lead",
-        "^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^",
+        "Decision time against the winner's lead",
+        "^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^",
         "",
     ]
     if model_missing:

@@ -271,7 +271,7 @@ assignment removed, where it counted 20 unknown outputs.
 The first model equation could not fit the transistors
 ------------------------------------------------------
 
-A decision time of a latch delay plus a charge over the lead fitted none of the corners, because
+A decision time of a latch delay plus a charge over the winner's lead fitted none of the corners, because
 decisions stop below a threshold lead and the number of close rivals matters as much as the
 lead. The model now integrates the winner's share of the extractor current in excess of a trip
 share, with the share set by every rival through an exponential of its distance. A lead that
@@ -339,8 +339,8 @@ with their worst as ``phase_margin`` from its script, ``doc/datasheet_plots.py``
 worst of both loops from the script's log as the extractor's margin. It now reads each loop by its
 own name, and a test gives it a script log with only the worst of both, which must fail.
 
-The plot of decision time against the lead joined unlike conversions
---------------------------------------------------------------------
+The plot of decision time against the winner's lead joined unlike conversions
+-----------------------------------------------------------------------------
 
 The first drawing of ``doc/decision_lead.png`` from a CI run split the model bench's points by the
 winner's level alone, so the single-rival conversions at 1.2 V (13 ns at 9 mV) were joined into
