@@ -328,7 +328,13 @@ moved by less than 6 uV and the copy error by up to 0.5 mV. Seed 34 at ff_hot, w
 at the finer step, gives 15.0 mV, so it stays at the limit and the row stays listed as missed.
 
 After the change, the CI run of commit 0d8bb84 took 27 minutes 50 seconds on 8 cores, with the
-benches at 22 minutes and the faults at 5.
+benches at 22 minutes and the faults at 5. The next CI run, of commit 2d4d1e7 (the same circuits
+and benches), took 30 minutes 43 seconds, with the benches at 23 minutes and the faults at 6, so
+CI sits at its 30-minute aim and went over it once by 43 seconds. The benches keep all 8 cores
+busy (11,000 job-seconds in 1,390 s), so only less simulation shortens them: the mismatch bench
+takes 44 % of it, the hundred-conversion bench 19 % and the rival seeds 17 %. A 0.4 ns step cap on
+the hundred-conversion bench, run alone at ss_hot, still gave 100 right conversions and cut its
+run from 462 to 394 s, which would save about 35 s of CI; it was not kept.
 
 The datasheet read the old loop figures
 ---------------------------------------
