@@ -297,16 +297,30 @@ def model_points(run, corners):
 
 
 def split_series(points):
-    """{series: (decided points sorted by lead, leads with no decision)}.
+    """{series: {side: (decided (lead, ns) sorted by lead, leads with no decision)}}, side transistors or model.
 
-    A decision time below zero is the bench's mark for a conversion in which no latch set."""
+    A decision time below zero is the bench's mark for a conversion in which no latch set. Each
+    side keeps its own decisions, so a lead where only one side decides stays in that side's curve."""
     split = {}
     for name in SERIES:
         chosen = sorted(point[1:] for point in points if point[0] == name)
-        decided = [point for point in chosen if point[2] >= 0 and point[3] >= 0]
-        undecided = sorted({point[0] for point in chosen if point[2] < 0})
-        split[name] = (decided, undecided)
+        split[name] = {}
+        for side, column in (("transistors", 2), ("model", 3)):
+            decided = [(point[0], point[column]) for point in chosen if point[column] >= 0]
+            undecided = sorted({point[0] for point in chosen if point[column] < 0})
+            split[name][side] = (decided, undecided)
     return split
+
+
+def undecided_notes(name, sides):
+    """Lines naming the leads of one series with no decision, one line where both sides agree."""
+    leads = {side: undecided for side, (_, undecided) in sides.items() if undecided}
+    if not leads:
+        return []
+    if len(leads) == 2 and leads["transistors"] == leads["model"]:
+        leads = {"both": leads["transistors"]}
+    return [f"{name}{'' if side == 'both' else ', ' + side}: none at {', '.join(f'{lead:g}' for lead in undecided)} mV"
+            for side, undecided in leads.items()]
 
 
 def collect(run):
@@ -584,15 +598,14 @@ def draw_leads(points, corners, stamp, path):
     for index, corner in enumerate(shown):
         axis = axes[index // columns][index % columns]
         notes = []
-        for name, (decided, undecided) in split_series(points[corner]).items():
+        for name, sides in split_series(points[corner]).items():
             label, colour = SERIES[name]
-            if decided:
-                leads = [point[0] for point in decided]
-                axis.plot(leads, [point[3] for point in decided], "-", color=colour, label=f"model, {label}")
-                axis.plot(leads, [point[2] for point in decided], "o", color=colour, markersize=4,
-                          label=f"transistors, {label}")
-            if undecided:
-                notes.append(f"{name}: none at {', '.join(f'{lead:g}' for lead in undecided)} mV")
+            for side, style in (("model", "-"), ("transistors", "o")):
+                decided, undecided = sides[side]
+                if decided:
+                    axis.plot([lead for lead, _ in decided], [time for _, time in decided], style,
+                              color=colour, markersize=4, label=f"{side}, {label}")
+            notes += undecided_notes(name, sides)
         if notes:
             axis.text(0.98, 0.96, "no decision\n" + "\n".join(notes), transform=axis.transAxes,
                       fontsize=6, ha="right", va="top")
@@ -606,9 +619,10 @@ def draw_leads(points, corners, stamp, path):
         line[0].set_ylabel("decision time (ns)")
     for index in range(len(shown), rows * columns):
         axes[index // columns][index % columns].set_visible(False)
-    axes[0][0].legend(fontsize=7, frameon=False)
+    handles, labels = axes[0][0].get_legend_handles_labels()
+    figure_.legend(handles, labels, loc="lower center", ncol=3, fontsize=7, frameon=False)
     figure_.suptitle(f"Decision time, model bench, extracted array, run of {stamp}", fontsize=9)
-    figure_.tight_layout()
+    figure_.tight_layout(rect=(0, 0.1, 1, 1))
     figure_.savefig(path)
     plt.close(figure_)
 

@@ -188,15 +188,30 @@ def test_model_points_are_read_by_column():
 def test_series_are_kept_apart_and_no_decision_is_left_out():
     points, _ = plots.model_points(RUN, ["tt", "ff_hot"])
     split = plots.split_series(points["tt"])
-    low, low_undecided = split["low"]
-    assert [point[0] for point in low] == [9.0, 20.0, 200.0]
-    assert low[-1][1] == pytest.approx(1.0)
+    low, low_undecided = split["low"]["transistors"]
+    assert low == [(9.0, 22.3667), (20.0, 17.6), (200.0, 14.09)]
     assert low_undecided == [5.0]
-    high, _ = split["high"]
-    assert [point[2] for point in high] == [20.3667, 15.6, 12.09]
-    assert split["single"] == ([(9.0, 1.2, 13.0, 12.65)], [])
-    ff_low, ff_undecided = plots.split_series(points["ff_hot"])["low"]
-    assert ff_undecided == [5.0, 9.0] and [point[0] for point in ff_low] == [20.0]
+    assert split["high"]["model"][0] == [(9.0, 21.385), (20.0, 16.38), (200.0, 12.6945)]
+    assert split["single"]["transistors"] == ([(9.0, 13.0)], [])
+    assert split["single"]["model"] == ([(9.0, 12.65)], [])
+    ff_low, ff_undecided = plots.split_series(points["ff_hot"])["low"]["transistors"]
+    assert ff_undecided == [5.0, 9.0] and ff_low == [(20.0, 14.0)]
+
+
+def test_a_lead_that_only_one_side_decides_stays_in_that_side():
+    points = [("high", 9.0, 1.2, 27.5, -1.0), ("high", 20.0, 1.2, 15.0, 14.3)]
+    split = plots.split_series(points)["high"]
+    assert split["transistors"] == ([(9.0, 27.5), (20.0, 15.0)], [])
+    assert split["model"] == ([(20.0, 14.3)], [9.0])
+
+
+def test_notes_join_the_sides_only_where_they_agree():
+    same = plots.split_series([("low", 5.0, 0.805, -1.0, -1.0), ("low", 9.0, 0.809, 20.0, 21.0)])["low"]
+    assert plots.undecided_notes("low", same) == ["low: none at 5 mV"]
+    apart = plots.split_series([("low", 5.0, 0.805, -1.0, 30.0), ("low", 9.0, 0.809, 20.0, -1.0)])["low"]
+    assert plots.undecided_notes("low", apart) == ["low, transistors: none at 5 mV", "low, model: none at 9 mV"]
+    decided = plots.split_series([("low", 9.0, 0.809, 20.0, 21.0)])["low"]
+    assert plots.undecided_notes("low", decided) == []
 
 
 def test_an_unknown_series_fails(run):
