@@ -17,13 +17,13 @@ include model/model.mk
 all: rtl
 
 # Run one conversion sequence at the typical corner
-demo: rtl
+demo: rtl layout
 	signoff sim $(CONFIG) function --corner tt --out build/demo > build/demo.log
 	@grep -hE "^(code_ch[0-7]|channels_won|supply_current) = " build/demo/spec/function/tt/run.log
 	@tail -n 1 build/demo.log
 
 # Run one bench at one corner
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
 
 # Run the project's own tests
