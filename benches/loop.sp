@@ -85,10 +85,10 @@ rext_trk ext_trk_source ext_trk 1k
 rext_lrst ext_lrst_source ext_lrst 1k
 rext_frz ext_frz_source ext_frz 1k
 
-* Loop-gain probe between the winner's drain and its follower gates, where every path of
-* the loop passes: a series voltage and a shunt current, each fourteen tones from 5 to 300 MHz
-* (multiples of 5 MHz, so a 200 ns window holds whole periods), faded in from 73 ns. The slow
-* corners cross near 20 MHz, so the tones reach down to 5 MHz.
+* Loop-gain probe between the winner's drain and its follower gates, where every path of the
+* loop passes: a series voltage and a shunt current, each as an AC source and as fourteen tones
+* from 5 to 300 MHz for the tone check (multiples of 5 MHz, so a 200 ns window holds whole
+* periods, faded in from 73 ns).
 .func fade(t) {min(1, max(0, (t - 73n)/5n))}
 .func tones(t) {fade(t)*(sin(2*pi*5e6*t - 0.61) + sin(2*pi*10e6*t - 1.37) + sin(2*pi*15e6*t - 2.41)
 + + sin(2*pi*20e6*t) + sin(2*pi*40e6*t - 0.29) + sin(2*pi*60e6*t - 1.14)
@@ -99,8 +99,50 @@ vext_voltage_amplitude ext_voltage_amplitude 0 0
 vext_current_amplitude ext_current_amplitude 0 0
 bext_tone ext_tone 0 v = tones(time)
 vext_meter ext_x0 ext_probe 0
-bext_voltage ext_probe ext_g0 v = v(ext_voltage_amplitude)*v(ext_tone)
+bext_voltage ext_probe ext_series v = v(ext_voltage_amplitude)*v(ext_tone)
+vext_series ext_series ext_g0 dc 0 ac 0
 bext_current 0 ext_g0 i = v(ext_current_amplitude)*v(ext_tone)
+iext_shunt 0 ext_g0 dc 0 ac 0
+
+* Holds of the compare state for the AC run: each floating top plate, and vbn, which recovers
+* over about 50 ns from the boost switches' kick. Each source is set to its node's voltage in the
+* transient and joined through 1 ohm before the AC run; in the transients the 1e15 ohm leaves
+* the node free. The inductor holds the node at DC and leaves it floating above a few hertz, as
+* it floats in the macro.
+.param tone_check=0 compare_time=72.9n
+.csparam tone_check={tone_check}
+.csparam compare_time={compare_time}
+.csparam supply={vdd}
+vext_top0 ext_top0 0 0
+vext_top1 ext_top1 0 0
+vext_top2 ext_top2 0 0
+vext_top3 ext_top3 0 0
+vext_top4 ext_top4 0 0
+vext_top5 ext_top5 0 0
+vext_top6 ext_top6 0 0
+vext_top7 ext_top7 0 0
+vext_topo ext_topo 0 0
+vext_vbn ext_vbn_hold 0 0
+rext_top0 ext_top0 ext_held0 1e15
+rext_top1 ext_top1 ext_held1 1e15
+rext_top2 ext_top2 ext_held2 1e15
+rext_top3 ext_top3 ext_held3 1e15
+rext_top4 ext_top4 ext_held4 1e15
+rext_top5 ext_top5 ext_held5 1e15
+rext_top6 ext_top6 ext_held6 1e15
+rext_top7 ext_top7 ext_held7 1e15
+rext_topo ext_topo ext_heldo 1e15
+rext_vbn ext_vbn_hold ext_vbn_held 1e15
+lext_top0 ext_held0 xarray.xch0.top 1g
+lext_top1 ext_held1 xarray.xch1.top 1g
+lext_top2 ext_held2 xarray.xch2.top 1g
+lext_top3 ext_held3 xarray.xch3.top 1g
+lext_top4 ext_held4 xarray.xch4.top 1g
+lext_top5 ext_held5 xarray.xch5.top 1g
+lext_top6 ext_held6 xarray.xch6.top 1g
+lext_top7 ext_held7 xarray.xch7.top 1g
+lext_topo ext_heldo xarray.xout.top 1g
+lext_vbn ext_vbn_held ext_iref 1g
 
 xdrivers ext_vdd 0 ext_az ext_ref ext_trk ext_boost ext_lrst ext_frz
 + ext_fw0 ext_fw1 ext_fw2 ext_fw3 ext_fw4 ext_fw5 ext_fw6 ext_fw7
@@ -218,56 +260,150 @@ foreach level 0.8 1.2
 end
 
 * maximum extractor loop
-
-* Tian's loop gain from the transient's own compare state, where the top plates float as
-* in the macro: one run without injection, one with the series voltage and one with the
-* shunt current, each less the first. benches/loop_step.py takes each tone's phasors.
 echo "maximum extractor loop, channel 0 at 1.2 V and the others at 0.8 V"
 
 * Switch the follower's supply off, so that its open loop sits still in the transients below.
 * Left powered, it makes them twenty times slower.
 alter vdd dc = 0
 alter vhigh dc = 0
-save i(vext) v(ext_x0) v(ext_x1) v(ext_g0) v(ext_tone) i(vext_meter) v(xextractor.vc) v(xextractor.f) v(ext_vs) v(ext_vr) @m.xextractor.xload0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xextractor.xloado.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 20p 300.1n 65n 20p
 
-* print the operating point before the injection
-meas tran extractor_x0 find v(ext_x0) at = 72.9n
-meas tran extractor_x1 find v(ext_x1) at = 72.9n
-meas tran extractor_vc find v(xextractor.vc) at = 72.9n
-meas tran extractor_f find v(xextractor.f) at = 72.9n
-meas tran extractor_vs find v(ext_vs) at = 72.9n
-meas tran extractor_vr find v(ext_vr) at = 72.9n
+* run into the compare phase with the top plates floating
+save i(vext) v(ext_x0) v(ext_x1) v(xextractor.vc) v(xextractor.f) v(ext_vs) v(ext_vr) v(ext_iref)
++ v(xarray.xch0.top) v(xarray.xch1.top) v(xarray.xch2.top) v(xarray.xch3.top) v(xarray.xch4.top)
++ v(xarray.xch5.top) v(xarray.xch6.top) v(xarray.xch7.top) v(xarray.xout.top)
++ @m.xextractor.xload0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xextractor.xloado.msky130_fd_pr__pfet_01v8_lvt[id]
+let compare_stop = compare_time + 0.1n
+let compare_earlier = compare_time - 10n
+set compare_stop = $&compare_stop
+set compare_earlier = $&compare_earlier
+set compare_time = $&compare_time
+tran 50p $compare_stop 40n
+
+* print the compare state, by default 30 ns into the compare phase
+meas tran extractor_x0 find v(ext_x0) at = $compare_time
+meas tran extractor_x0_earlier find v(ext_x0) at = $compare_earlier
+meas tran extractor_x1 find v(ext_x1) at = $compare_time
+meas tran extractor_vc find v(xextractor.vc) at = $compare_time
+meas tran extractor_f find v(xextractor.f) at = $compare_time
+meas tran extractor_vs find v(ext_vs) at = $compare_time
+meas tran extractor_vr find v(ext_vr) at = $compare_time
+meas tran extractor_vbn find v(ext_iref) at = $compare_time
 * path currents from the extractor loads, because the array is probed by node only
-meas tran extractor_winner_id find @m.xextractor.xload0.msky130_fd_pr__pfet_01v8_lvt[id] at = 72.9n
-meas tran extractor_output_path_id find @m.xextractor.xloado.msky130_fd_pr__pfet_01v8_lvt[id] at = 72.9n
-meas tran extractor_supply avg i(vext) from = 66n to = 72.9n
+meas tran extractor_winner_id find @m.xextractor.xload0.msky130_fd_pr__pfet_01v8_lvt[id] at = $compare_time
+meas tran extractor_output_path_id find @m.xextractor.xloado.msky130_fd_pr__pfet_01v8_lvt[id] at = $compare_time
+meas tran extractor_supply avg i(vext) from = $compare_earlier to = $compare_time
+let extractor_drift_mv_per_ns = (extractor_x0 - extractor_x0_earlier) * 1000 / 10
 let extractor_winner_ua = extractor_winner_id * 1e6
 let extractor_output_path_ua = extractor_output_path_id * 1e6
 let extractor_supply_ua = -extractor_supply * 1e6
-print extractor_winner_ua extractor_output_path_ua extractor_supply_ua
+print extractor_drift_mv_per_ns extractor_winner_ua extractor_output_path_ua extractor_supply_ua
 
-* resample the three runs on one 20 ps grid
-linearize v(ext_g0) i(vext_meter) v(ext_tone)
-set reference = $curplot
-alter vext_voltage_amplitude dc = 0.3m
-tran 20p 300.1n 65n 20p
-linearize v(ext_g0) i(vext_meter) v(ext_tone)
-set voltage_run = $curplot
-alter vext_voltage_amplitude dc = 0
-alter vext_current_amplitude dc = 20n
-tran 20p 300.1n 65n 20p
-linearize v(ext_g0) i(vext_meter) v(ext_tone)
+* take the held values, which outlive the transient's plot as variables
+meas tran top0 find v(xarray.xch0.top) at = $compare_time
+meas tran top1 find v(xarray.xch1.top) at = $compare_time
+meas tran top2 find v(xarray.xch2.top) at = $compare_time
+meas tran top3 find v(xarray.xch3.top) at = $compare_time
+meas tran top4 find v(xarray.xch4.top) at = $compare_time
+meas tran top5 find v(xarray.xch5.top) at = $compare_time
+meas tran top6 find v(xarray.xch6.top) at = $compare_time
+meas tran top7 find v(xarray.xch7.top) at = $compare_time
+meas tran topo find v(xarray.xout.top) at = $compare_time
+set top0 = $&top0
+set top1 = $&top1
+set top2 = $&top2
+set top3 = $&top3
+set top4 = $&top4
+set top5 = $&top5
+set top6 = $&top6
+set top7 = $&top7
+set topo = $&topo
+set vbn = $&extractor_vbn
+set transient_x0 = $&extractor_x0
 
-* record the injections and responses for benches/loop_step.py
-let injected_voltage = 0.3m * v(ext_tone)
-let voltage_response = {$voltage_run}.v(ext_g0) - {$reference}.v(ext_g0)
-let injected_current = 20n * v(ext_tone)
-let current_response = i(vext_meter) - {$reference}.i(vext_meter)
+* hold the compare state and set the switches to it
+alter vext_top0 dc = $top0
+alter vext_top1 dc = $top1
+alter vext_top2 dc = $top2
+alter vext_top3 dc = $top3
+alter vext_top4 dc = $top4
+alter vext_top5 dc = $top5
+alter vext_top6 dc = $top6
+alter vext_top7 dc = $top7
+alter vext_topo dc = $topo
+alter vext_vbn dc = $vbn
+alter rext_top0 = 1
+alter rext_top1 = 1
+alter rext_top2 = 1
+alter rext_top3 = 1
+alter rext_top4 = 1
+alter rext_top5 = 1
+alter rext_top6 = 1
+alter rext_top7 = 1
+alter rext_topo = 1
+alter rext_vbn = 1
+alter vext_az dc = 0
+alter vext_ref_switch dc = 0
+alter vext_boost dc = 0
+alter vext_trk dc = $&supply
+
+* The held state lags the transient by the loop's settling while vbn recovers.
+* benches/loop_gain.py fails the run where the winning drain is off by more than its bound.
+op
+let held_x0 = v(ext_x0)
+let held_vc = v(xextractor.vc)
+let held_f = v(xextractor.f)
+let held_x0_error_mv = (held_x0 - $transient_x0) * 1000
+print held_x0 held_vc held_f held_x0_error_mv
+
+* Tian's two runs about it, series voltage then shunt current, from far below every pole
+save ext_g0 vext_meter#branch
+alter @vext_series[acmag] = 1
+ac dec 20 1k 10g
+let series_ratio = v(ext_g0)
+set series_run = $curplot
+alter @vext_series[acmag] = 0
+alter @iext_shunt[acmag] = 1
+ac dec 20 1k 10g
+alter @iext_shunt[acmag] = 0
+let series_ratio = {$series_run}.series_ratio
+let shunt_ratio = i(vext_meter)
 set wr_singlescale
 set wr_vecnames
-wrdata loop_step.data injected_voltage voltage_response injected_current current_response
+wrdata loop_ac.data series_ratio shunt_ratio
 
+* Tone check, run on request with --at tone_check=1: the same loop from three transients about
+* the held state, one without injection, one with the series tones and one with the shunt tones.
+* benches/loop_gain.py takes each tone's phasors and compares them with the AC run.
+if $&tone_check > 0.5
+  echo "tone check about the held state"
+  alter @vext_az[pwl] = [ 0 0 ]
+  alter @vext_ref_switch[pwl] = [ 0 0 ]
+  alter @vext_boost[pwl] = [ 0 0 ]
+  alter @vext_trk[pwl] = [ 0 $&supply ]
+  save ext_g0 vext_meter#branch ext_tone ext_x0
+  tran 20p 300.1n 65n 20p
+  meas tran tone_x0_start find v(ext_x0) at = 100n
+  meas tran tone_x0_end find v(ext_x0) at = 300n
+  linearize v(ext_g0) i(vext_meter) v(ext_tone)
+  let reference_voltage = v(ext_g0)
+  let reference_current = i(vext_meter)
+  set reference = $curplot
+  alter vext_voltage_amplitude dc = 0.3m
+  tran 20p 300.1n 65n 20p
+  linearize v(ext_g0) i(vext_meter) v(ext_tone)
+  let voltage_response = v(ext_g0) - {$reference}.reference_voltage
+  set voltage_run = $curplot
+  alter vext_voltage_amplitude dc = 0
+  alter vext_current_amplitude dc = 20n
+  tran 20p 300.1n 65n 20p
+  linearize v(ext_g0) i(vext_meter) v(ext_tone)
+  alter vext_current_amplitude dc = 0
+  let injected_voltage = 0.3m * v(ext_tone)
+  let voltage_response = {$voltage_run}.voltage_response
+  let injected_current = 20n * v(ext_tone)
+  let current_response = i(vext_meter) - {$reference}.reference_current
+  wrdata loop_tones.data injected_voltage voltage_response injected_current current_response
+end
 .endc
 
 .end
