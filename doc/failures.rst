@@ -354,3 +354,53 @@ the line of seven rivals at 1.2 V (26 ns at 9 mV), and the bench's mark for no d
 was drawn as a time. The script now splits the points by the bench's ``series`` column, names the
 leads with no decision in each panel and leaves them out of the curves, and fails on a series it
 does not know.
+
+The extractor loop was measured after its bias had recovered
+------------------------------------------------------------
+
+The boost switches kick ``vbn`` when they open, and it recovers over about 50 ns, so the winner's
+current rises through the compare phase (27 uA at tt 30 ns in, 37 uA once ``vbn`` has settled).
+In the settled state the winning drain lies 27 mV above ``vs`` at tt, so the winner's input device
+is in triode and the loop gain is small. The tone method's window (100 to 300 ns) saw this
+settled state, and the 0.22 to 0.34 that it gave at ss_cold and ss_hot came from it. A first AC
+run with only the nine floating top plates held at their values at 72.9 ns settled ``vbn`` in its
+operating point, and gave the same state: at tt a loop gain of 3.9 and 113 deg at 14 MHz, against
+28.5 and 71 deg at 63 MHz about the state at 72.9 ns.
+
+The loop bench now holds ``vbn`` as well as the top plates at their values in the transient at
+72.9 ns, each from an ideal source through 1 ohm and 1 GH, so each node is held at DC and floats
+above a few hertz as in the macro. It then runs Tian's series and shunt injections as two AC
+sweeps from 1 kHz to 10 GHz. The held operating point's winning drain lies 7 to 16 mV below the
+transient's at the four corners, because the transient lags by the loop's settling while ``vbn``
+recovers, and ``benches/loop_gain.py`` fails the run beyond 30 mV. The ``trk`` switches must be
+closed in the held state. With them open, the bottom plates floated and tt read 91 deg.
+
+The tone method is kept as a check (``--at tone_check=1``), now run as three transients about the
+held state, which stays put (the winning drain moved by less than 0.1 mV from 100 to 300 ns). At
+tt each of the fourteen tones agrees with the AC run within 0.3 deg and 1 % in gain, and the
+margins are 70.85 and 70.98 deg. The runs below are ``signoff sim signoff/saawta.toml loop`` on the
+extracted array, one corner each.
+
+========  ==============  =============  ============  ================  ============  ======
+Corner    Extractor gain  Crossing       Extractor     Follower          phase_margin  Run
+          at 1 kHz        (MHz)          margin (deg)  0.8 / 1.2 V                     time
+========  ==============  =============  ============  ================  ============  ======
+tt        28.5            63.0           71.0          76.1 / 75.6       71.0          15 s
+ss_cold   0.71            none           none          82.9 / 76.2       76.2          14 s
+ss_hot    2.98            7.7            138.2         82.5 / 81.6       81.6          13 s
+ff_hot    23.2            95.8           55.9          63.1 / 62.7       55.9          13 s
+========  ==============  =============  ============  ================  ============  ======
+
+With the Miller capacitor fault applied to a copy, the follower sets the row at every corner:
+-7.0 deg at tt, -0.4 at ss_cold, -3.2 at ss_hot and -11.2 at ff_hot.
+
+The margin depends on the instant that is held (``--at compare_time=...``). Earlier instants give
+less: at tt 58.6, 63.7, 71.0 and 79.1 deg at 52.9, 62.9, 72.9 and 82.9 ns, and at ff_hot 52.3,
+54.1, 55.9 and 57.9 deg. At ss_cold the loop crosses at 62.9 ns (168 deg at 2 MHz) and at 52.9 ns
+(123 deg at 10 MHz). At 52.9 ns the state moves so fast that the held drain lies up to 50 mV off
+the transient's (23 mV at tt, 26 mV at ff_hot), and ss_hot fails the 30 mV bound. The row keeps 72.9 ns, 30 ns into the compare
+phase.
+
+At ss_hot the loop gain rises below 100 kHz, from 1.36 to 2.98 at 1 kHz, far below the crossing.
+The losing drains respond there, probably through their ``az`` pfet switches, which sit at zero
+V_SG with their sources at the supply and leak into the floating top plates.
