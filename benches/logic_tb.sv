@@ -10,7 +10,7 @@ module logic_tb;
     localparam real first_edge_ns = 10.0;
     localparam int max_conversions = 320;
 
-    // The present RTL releases the latch reset at tick 9 (design review R26 may move it)
+    // The latch reset is released at tick 9, once the extractor has split close rivals
     localparam int latch_release_tick = 9;
 
     // Phase outputs, in the order of the edge records

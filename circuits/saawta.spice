@@ -16,14 +16,14 @@ xextractor vdd vss x0 x1 x2 x3 x4 x5 x6 x7 xo x0 x1 x2 x3 x4 x5 x6 x7 vbp
 + fd0 fd1 fd2 fd3 fd4 fd5 fd6 fd7 wta_extractor
 
 * winner latches
-xlatch0 vdd vss fd0 ir0 rst hold win0 wta_latch
-xlatch1 vdd vss fd1 ir1 rst hold win1 wta_latch
-xlatch2 vdd vss fd2 ir2 rst hold win2 wta_latch
-xlatch3 vdd vss fd3 ir3 rst hold win3 wta_latch
-xlatch4 vdd vss fd4 ir4 rst hold win4 wta_latch
-xlatch5 vdd vss fd5 ir5 rst hold win5 wta_latch
-xlatch6 vdd vss fd6 ir6 rst hold win6 wta_latch
-xlatch7 vdd vss fd7 ir7 rst hold win7 wta_latch
+xlatch0 vdd vss fd0 vbp rst hold win0 wta_latch
+xlatch1 vdd vss fd1 vbp rst hold win1 wta_latch
+xlatch2 vdd vss fd2 vbp rst hold win2 wta_latch
+xlatch3 vdd vss fd3 vbp rst hold win3 wta_latch
+xlatch4 vdd vss fd4 vbp rst hold win4 wta_latch
+xlatch5 vdd vss fd5 vbp rst hold win5 wta_latch
+xlatch6 vdd vss fd6 vbp rst hold win6 wta_latch
+xlatch7 vdd vss fd7 vbp rst hold win7 wta_latch
 
 * output follower, in unity gain
 xfollower vdd vss ibn in0 in1 in2 in3 in4 in5 in6 in7 win0 win1 win2 win3 win4 win5 win6 win7

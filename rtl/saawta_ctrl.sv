@@ -78,10 +78,10 @@ module saawta_ctrl (
     assign az        = sample;
     assign ref_s     = sample;
     assign trk       = armed & compare;
-    // Hold the latches clear until tick 9, half a tick after the earliest release
-    // that keeps every rival case right at every corner (tick 8.5). Before that the
-    // extractor is still settling from the gate step, and a 9 mV rival can carry
-    // more than the latch reference beside the winner (ss_hot at tick 8).
+    // Hold the latches clear until tick 9. Until then two close rivals still share
+    // the extractor's settling current, and a race started earlier counts it for
+    // both: at tick 8 a runner-up 9 mV down crossed 1.2 ns after the winner
+    // (ss_cold), inside the spread of the latch mirrors.
     assign latch_rst = ~latch_enable;
     assign boost     = armed & ~compare;
 
