@@ -259,15 +259,22 @@ def startup_bench(count=4):
     return lines + footer()
 
 
-def rival_levels(first, second, levels_pair):
-    row = [0.8] * 8
+def rival_levels(first, second, levels_pair, base=0.8):
+    row = [base] * 8
     row[first], row[second] = levels_pair
+    return row
+
+
+def crowd_levels(winner, top, base):
+    row = [base] * 8
+    row[winner] = top
     return row
 
 
 def rivals_bench():
     release = 20.0
     start = first_tick(release)
+    tie = (1, 6)
     plan = [
         (levels(0.8, 7), 7, None),
         (rival_levels(0, 1, (1.20, 1.18)), 0, "close"),
@@ -277,6 +284,9 @@ def rivals_bench():
         (rival_levels(3, 4, (1.200, 1.191)), 3, "near"),
         (levels(0.8, 6), 6, None),
         (rival_levels(3, 4, (1.191, 1.200)), 4, "near"),
+        (crowd_levels(5, 0.809, 0.800), 5, "crowd"),
+        (crowd_levels(2, 1.200, 1.191), 2, "crowd"),
+        (rival_levels(*tie, (1.200, 1.198)), tie[0], "tie"),
     ]
     winners = [w for _, w, _ in plan]
     schedule = [row for row, _, _ in plan]
@@ -284,12 +294,21 @@ def rivals_bench():
     lines = header("saawta close rivals", "rivals", "vdd vdd 0 {vdd}", release)
     lines += input_sources(schedule, start) + instances()
     lines += tran(start + len(plan) * CONVERSION + 2, CODE_SAVES) + code_measures(conversions, start)
-    lines += ["* right codes with one rival 20 mV or 9 mV below, six inputs at 0.8 V"]
+    lines += ["* right codes with one rival 20 mV or 9 mV below and six inputs at 0.8 V,",
+              "* and with seven rivals 9 mV below at 0.8 and 1.2 V"]
     lines += code_checks(conversions, winners)
-    for kind in ("close", "near"):
+    for kind in ("close", "near", "crowd"):
         cases = [c for c in conversions if plan[c][2] == kind]
         lines.append(f"let {kind} = " + " + ".join(f"right_c{c}" for c in cases))
         lines.append(f'echo "{kind}_rival_right = $&{kind}"')
+
+    # Report a 2 mV tie without judging it: a valid code for either input, and the code
+    (tie_conversion,) = [c for c in conversions if plan[c][2] == "tie"]
+    lines += ["", "* near tie, 2 mV apart near 1.2 V: a valid code for either input, printed only",
+              f"let tie_valid = (vq_c{tie_conversion} gt threshold)*((code_c{tie_conversion} eq {tie[0]})"
+              f" + (code_c{tie_conversion} eq {tie[1]}))",
+              f"let tie_code = code_c{tie_conversion} - 9*(1 - (vq_c{tie_conversion} gt threshold))",
+              'echo "near_tie_valid = $&tie_valid"', 'echo "near_tie_code = $&tie_code"']
     return lines + footer()
 
 
