@@ -27,12 +27,21 @@ LOG_ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep
                         r"could not find a valid modelname", re.I)
 FIGURE = "near_rival_right"
 TIME_FIGURE = "near_rival_decision_time"
-PRINTED = re.compile(r"^\s*(near_rival_right|near_rival_decision_time)\s*=\s*(\S+)\s*$")
+GAP_FIGURE = "race_gap"
+PRINTED = re.compile(r"^\s*(near_rival_right|near_rival_decision_time|"
+                     r"(?:winner_cross|runner_cross|freeze)_c\d+)\s*=\s*(\S+)\s*$")
 
 # Six inputs at 0.8 V; a first conversion leaves the copy low, then the pair in both orders
 LOW = 0.8
 PLAN = [({6: 0.82}, 6), ({3: 1.200, 4: 1.191}, 3), ({3: 1.191, 4: 1.200}, 4)]
 MEASURED = [1, 2]
+
+
+def runner_up(number):
+    """The other channel of the pair in a measured conversion."""
+    row, winner = PLAN[number]
+    (other,) = [k for k in row if k != winner]
+    return other
 
 
 def levels(row):
@@ -77,8 +86,10 @@ def deck(header, netlist, control):
               ".nodeset v(xdut.any)=0 v(xdut.trk_n)=0 v(xdut.trk_p)={vdd}",
               ".nodeset " + " ".join(f"v(win{k})=0 v(xdut.xlatch{k}.q)=0" for k in range(8)), ""]
     stop = read_time(len(PLAN) - 1) + 1
+    race_nodes = sorted({f"v(xdut.xlatch{k}.c)" for number in MEASURED for k in PLAN[number][0]})
     lines += [".control", "set num_threads=1",
-              "save v(vdd) v(code_q0) v(code_q1) v(code_q2) v(valid_q) v(valid) v(xdut.az_n)",
+              "save v(vdd) v(code_q0) v(code_q1) v(code_q2) v(valid_q) v(valid) v(xdut.az_n) v(frz) "
+              + " ".join(race_nodes),
               f"tran {STEP:g}n {stop:g}n", "let threshold = 0.5*v(vdd)[length(v(vdd))-1]",
               "let right = 0", "let slowest = 0"]
 
@@ -100,13 +111,46 @@ def deck(header, netlist, control):
                   f"meas tran time_c{number} trig v(xdut.az_n) val=$&threshold fall=1 td={begin:g}n"
                   f" targ v(valid) val=$&threshold rise=1 td={begin + 7 * TICK - 1:g}n",
                   f"let slowest = slowest + (time_c{number} - slowest)*(time_c{number} gt slowest)"]
+
+        # Time each pair channel's integration node through mid-rail. Each node is pulled far
+        # down at the freeze edge, so one that never crosses reads as crossing at freeze.
+        # The meas vectors are named apart from the printed figures, because meas prints its own.
+        begin_race = begin + 7 * TICK
+        lines += [f"let freeze_at_c{number} = -1e-9",
+                  f"meas tran freeze_at_c{number} when v(frz)=$&threshold rise=1 td={begin_race:g}n"]
+        for kind, channel in (("winner", winner), ("runner", runner_up(number))):
+            lines += [f"let cut = v(xdut.xlatch{channel}.c) - 10*(time gt freeze_at_c{number})",
+                      f"let {kind}_at_c{number} = -1e-9",
+                      f"meas tran {kind}_at_c{number} when cut=$&threshold fall=1 td={begin_race:g}n"]
+        for kind, printed in (("winner", "winner_cross"), ("runner", "runner_cross"), ("freeze", "freeze")):
+            lines += [f"let {printed}_ns = {kind}_at_c{number}*1e9",
+                      f'echo "{printed}_c{number} = $&{printed}_ns"']
     lines += ["let slowest = slowest*1e9", f'echo "{FIGURE} = $&right"', f'echo "{TIME_FIGURE} = $&slowest"',
               ".endc", "", ".end", ""]
     return "\n".join(lines)
 
 
+def race_gaps(found):
+    """Runner-up's crossing, or freeze where it never crosses, less the winner's, in ns. A winner
+    that never crosses before freeze leaves a gap of zero or less."""
+    gaps = {}
+    for number in MEASURED:
+        times = {}
+        for kind in ("winner_cross", "runner_cross", "freeze"):
+            name = f"{kind}_c{number}"
+            if name not in found:
+                raise MeasurementError(f"no {name} in the log")
+            if not 0 < found[name] < (len(PLAN) + 1) * CONVERSION + FIRST_TICK:
+                raise MeasurementError(f"{name} = {found[name]:g} ns is not a time of the run")
+            times[kind] = found[name]
+        winner, runner = (min(times[kind], times["freeze"]) for kind in ("winner_cross", "runner_cross"))
+        gaps[f"{GAP_FIGURE}_c{number}"] = runner - winner
+    return gaps
+
+
 def figures(lines):
-    """Right conversions, a whole number up to the measured count, and the slower decision in ns."""
+    """Right conversions, a whole number up to the measured count, the slower decision and the
+    race gaps in ns."""
     found = {}
     for match in filter(None, map(PRINTED.match, lines)):
         if match[1] in found:
@@ -123,7 +167,8 @@ def figures(lines):
         raise MeasurementError(f"{FIGURE} = {right:g} is not a count from 0 to {len(MEASURED)}")
     if not 0 < slowest < CONVERSION:
         raise MeasurementError(f"{TIME_FIGURE} = {slowest:g} ns lies outside one conversion")
-    return {FIGURE: int(right), TIME_FIGURE: slowest}
+    gaps = race_gaps(found)
+    return {FIGURE: int(right), TIME_FIGURE: slowest, **gaps, GAP_FIGURE: min(gaps.values())}
 
 
 def main():

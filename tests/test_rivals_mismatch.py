@@ -1,6 +1,7 @@
 """Tests of the near-rival mismatch bench"""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -23,13 +24,17 @@ def log(name):
 
 def test_right_log_gives_its_figures():
     figures = rivals_mismatch.figures(log("rivals_mismatch_right.log"))
-    assert figures == {"near_rival_right": 2, "near_rival_decision_time": pytest.approx(14.0014)}
+    assert figures == {"near_rival_right": 2, "near_rival_decision_time": pytest.approx(14.0014),
+                       "race_gap_c1": pytest.approx(5.5), "race_gap_c2": pytest.approx(29.7),
+                       "race_gap": pytest.approx(5.5)}
 
 
 def test_a_miss_is_a_figure_not_an_error():
     figures = rivals_mismatch.figures(log("rivals_mismatch_miss.log"))
     assert figures["near_rival_right"] == 1
     assert figures["near_rival_decision_time"] == pytest.approx(17.25)
+    assert figures["race_gap_c1"] == pytest.approx(-3.5)
+    assert figures["race_gap"] == pytest.approx(-3.5)
 
 
 def test_missing_time_fails():
@@ -65,6 +70,55 @@ def test_figure_printed_twice_fails():
     lines = log("rivals_mismatch_right.log") + ["near_rival_right = 1"]
     with pytest.raises(mismatch.MeasurementError, match="printed twice"):
         rivals_mismatch.figures(lines)
+
+
+# race gap
+
+def race_lines(first, second):
+    """Crossings of both measured conversions, each given as (winner, runner-up, freeze) in ns."""
+    lines = ["near_rival_right = 2", "near_rival_decision_time = 14"]
+    for number, times in zip(rivals_mismatch.MEASURED, (first, second)):
+        for kind, time in zip(("winner_cross", "runner_cross", "freeze"), times):
+            lines.append(f"{kind}_c{number} = {time}")
+    return lines
+
+
+@pytest.mark.parametrize("first, second, gaps", [
+    ((170.0, 173.0, 201.3), (270.0, 278.0, 301.3), (3.0, 8.0)),
+    ((170.0, 178.0, 201.3), (270.0, 273.0, 301.3), (8.0, 3.0)),
+])
+def test_smallest_gap_is_taken_in_either_conversion(first, second, gaps):
+    figures = rivals_mismatch.figures(race_lines(first, second))
+    assert (figures["race_gap_c1"], figures["race_gap_c2"]) == pytest.approx(gaps)
+    assert figures["race_gap"] == pytest.approx(3.0)
+
+
+def test_runner_up_after_freeze_counts_to_freeze():
+    figures = rivals_mismatch.figures(race_lines((170.0, 215.0, 201.3), (270.0, 275.0, 301.3)))
+    assert figures["race_gap_c1"] == pytest.approx(31.3)
+    assert figures["race_gap"] == pytest.approx(5.0)
+
+
+def test_winner_that_never_crosses_gives_no_gap():
+    figures = rivals_mismatch.figures(race_lines((201.3, 201.3, 201.3), (270.0, 275.0, 301.3)))
+    assert figures["race_gap"] == pytest.approx(0.0)
+
+
+def test_garbled_crossing_fails():
+    with pytest.raises(mismatch.MeasurementError, match="runner_cross_c2 is not a number"):
+        rivals_mismatch.figures(log("rivals_mismatch_garbled_gap.log"))
+
+
+def test_missing_crossing_fails():
+    lines = [line for line in log("rivals_mismatch_right.log") if not line.startswith("freeze_c2")]
+    with pytest.raises(mismatch.MeasurementError, match="no freeze_c2"):
+        rivals_mismatch.figures(lines)
+
+
+@pytest.mark.parametrize("time", ["-1", "0", "nan", "5000"])
+def test_crossing_outside_the_run_fails(time):
+    with pytest.raises(mismatch.MeasurementError, match="not a time of the run"):
+        rivals_mismatch.figures(race_lines((170.0, time, 201.3), (270.0, 275.0, 301.3)))
 
 
 def test_failed_simulation_lines_are_caught():
@@ -111,6 +165,10 @@ def test_deck_reads_both_pairs_and_starts_from_reset():
     assert "code_c1 eq 3" in text and "code_c2 eq 4" in text
     assert ".nodeset v(xdut.any)=0" in text
     assert text.count("let q0_c") == 2
+    assert "let cut = v(xdut.xlatch3.c)" in text and "let cut = v(xdut.xlatch4.c)" in text
+    assert "v(xdut.xlatch3.c) v(xdut.xlatch4.c)" in text
+    assert text.count("meas tran freeze_at_c") == 2
+    assert not re.search(r"meas tran (winner_cross|runner_cross|freeze)_c", text)
     assert text.rstrip().endswith(".end")
 
 
