@@ -354,3 +354,63 @@ the line of seven rivals at 1.2 V (26 ns at 9 mV), and the bench's mark for no d
 was drawn as a time. The script now splits the points by the bench's ``series`` column, names the
 leads with no decision in each panel and leaves them out of the curves, and fails on a series it
 does not know.
+
+The latch compared with a fixed current
+---------------------------------------
+
+The latch compared each channel's follower current with a fixed 7.5 uA reference from the release
+at tick 9. Every channel above it at the release set at once (seed 11 of the near-rival mismatch
+bench at ss_cold and at ff_hot), and none set where a crowd of near rivals kept the winner's share
+under it. In the crowd conversions added to the rivals bench (seven inputs 9 mV under the winner),
+the winner carried only 2.6 to 3.7 uA at ff_hot against 1.5 to 2.1 uA in each loser, and
+`crowd_rival` read 0 there (extracted array, nominal devices).
+
+The latch is now a race. Each channel's copy of its follower current discharges node `c`, a
+4.2 um MIM capacitor held at vdd until the release, less a floor from a pfet on `vbp` of the f
+source's type and length. The first detector to trip sets its latch and blocks the others through
+`hold`. With the release still at tick 9, `close_rival`, `near_rival` and `crowd_rival` read 2 at
+the four corners, and `decision_time` is 19.4 ns at tt, 19.2 ns at ss_cold, 20.5 ns at ss_hot and
+22.0 ns at ff_hot (extracted array, nominal devices). All 40 seeds of `near_rival_mismatch` are
+right at ss_cold and at ff_hot. The smallest race gap is 3.8 ns at ss_cold (seed 11) and 3.9 ns at
+ff_hot (seed 37). In seed 11 the runner-up's detector rose 3.6 ns after the winner's, and `hold`
+had followed the winner's within 1.0 ns. The smallest gaps all fall in the first of the two
+conversions, where the winner's selector switch closes onto a copy held at 0.82 V. Its input then
+droops, and the runner-up's current rises, but only after the lockout.
+
+The first floor carried twice its current
+-----------------------------------------
+
+The floor was first W 1.8 um, 1/64 of the W 116 um f source. It carried 2.0 uA at tt and 2.4 uA
+at ff_hot, because the f source runs within about 0.15 V of the supply, near triode, while the
+floor is saturated. At ff_hot the 20 mV decision then took 23.0 ns, and the crowd conversions gave
+a valid code 33 to 36 ns after `az` opened (rivals and decision benches, extracted array). At
+W 0.9 um the floor carries 1.3 to 1.7 uA over the corners, and the same cases take 22.0 ns and
+29 to 31 ns.
+
+The race cannot start before tick 9 either
+------------------------------------------
+
+The race was also released at tick 8 (rivals at ss_cold and ff_hot, decision at ss_hot and
+ff_hot, the first 8 seeds of the near-rival mismatch bench at ss_cold, extracted array). The
+decision time fell to 18.4 ns at ss_hot and 19.5 ns at ff_hot. At ss_cold, however, two inputs
+9 mV apart both carry 6 to 8 uA until about 10 ns after `az` opens, and the race counts that
+current for both. On nominal devices the runner-up crossed only 1.2 to 1.4 ns after the winner,
+and 4 of the 8 seeds gave no valid code in one conversion, with the runner-up crossing 0.2 to
+0.8 ns first. The release stays at tick 9, where it waits for the extractor to split close rivals
+rather than for a current to settle under a reference.
+
+The race-gap figures were printed twice
+---------------------------------------
+
+The first run of the near-rival mismatch bench with the race gap stopped in all 8 seeds, because
+ngspice's `meas` prints its own result under the vector's name, which was also the name of the
+figure echoed after it. The measured vectors now have names of their own.
+
+The planted latch fault followed the latch
+------------------------------------------
+
+The planted fault of the reference copy went with the reference. The latch fault is now the
+integration capacitor typed at three times its value (W 12.6 um in place of 4.2 um). On a patched
+copy the decision bench gives 32.7 ns at ff_hot and 27.0 ns at tt, against 22.0 and 19.4 ns
+without it (extracted array). The model has not been refitted to the race yet, so its
+`decision_time_model` row was not run on the fault.
