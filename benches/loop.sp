@@ -157,14 +157,14 @@ xbias ext_vdd 0 ext_iref ext_xr ext_vbp ext_ibn ext_ir0 ext_ir1 ext_ir2 ext_ir3 
 + ext_vr wta_bias
 
 * latches held clear as the extractor's loads
-xlatch0 ext_vdd 0 ext_fd0 ext_ir0 ext_rst ext_hold ext_fw0 wta_latch
-xlatch1 ext_vdd 0 ext_fd1 ext_ir1 ext_rst ext_hold ext_fw1 wta_latch
-xlatch2 ext_vdd 0 ext_fd2 ext_ir2 ext_rst ext_hold ext_fw2 wta_latch
-xlatch3 ext_vdd 0 ext_fd3 ext_ir3 ext_rst ext_hold ext_fw3 wta_latch
-xlatch4 ext_vdd 0 ext_fd4 ext_ir4 ext_rst ext_hold ext_fw4 wta_latch
-xlatch5 ext_vdd 0 ext_fd5 ext_ir5 ext_rst ext_hold ext_fw5 wta_latch
-xlatch6 ext_vdd 0 ext_fd6 ext_ir6 ext_rst ext_hold ext_fw6 wta_latch
-xlatch7 ext_vdd 0 ext_fd7 ext_ir7 ext_rst ext_hold ext_fw7 wta_latch
+xlatch0 ext_vdd 0 ext_fd0 ext_vbp ext_rst ext_hold ext_fw0 wta_latch
+xlatch1 ext_vdd 0 ext_fd1 ext_vbp ext_rst ext_hold ext_fw1 wta_latch
+xlatch2 ext_vdd 0 ext_fd2 ext_vbp ext_rst ext_hold ext_fw2 wta_latch
+xlatch3 ext_vdd 0 ext_fd3 ext_vbp ext_rst ext_hold ext_fw3 wta_latch
+xlatch4 ext_vdd 0 ext_fd4 ext_vbp ext_rst ext_hold ext_fw4 wta_latch
+xlatch5 ext_vdd 0 ext_fd5 ext_vbp ext_rst ext_hold ext_fw5 wta_latch
+xlatch6 ext_vdd 0 ext_fd6 ext_vbp ext_rst ext_hold ext_fw6 wta_latch
+xlatch7 ext_vdd 0 ext_fd7 ext_vbp ext_rst ext_hold ext_fw7 wta_latch
 
 * wire loads as in the macro
 cext_vbo ext_vbo 0 20f

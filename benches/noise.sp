@@ -55,14 +55,14 @@ xextractor vdd 0 x0 x1 x2 x3 x4 x5 x6 x7 xo x0 x1 x2 x3 x4 x5 x6 x7 vbp
 + fd0 fd1 fd2 fd3 fd4 fd5 fd6 fd7 wta_extractor
 xbias vdd 0 iref xr vbp ibn ir0 ir1 ir2 ir3 ir4 ir5 ir6 ir7 vr wta_bias
 ribn ibn 0 50k noisy=0
-xlatch0 vdd 0 fd0 ir0 rst hold w0 wta_latch
-xlatch1 vdd 0 fd1 ir1 rst hold w1 wta_latch
-xlatch2 vdd 0 fd2 ir2 rst hold w2 wta_latch
-xlatch3 vdd 0 fd3 ir3 rst hold w3 wta_latch
-xlatch4 vdd 0 fd4 ir4 rst hold w4 wta_latch
-xlatch5 vdd 0 fd5 ir5 rst hold w5 wta_latch
-xlatch6 vdd 0 fd6 ir6 rst hold w6 wta_latch
-xlatch7 vdd 0 fd7 ir7 rst hold w7 wta_latch
+xlatch0 vdd 0 fd0 vbp rst hold w0 wta_latch
+xlatch1 vdd 0 fd1 vbp rst hold w1 wta_latch
+xlatch2 vdd 0 fd2 vbp rst hold w2 wta_latch
+xlatch3 vdd 0 fd3 vbp rst hold w3 wta_latch
+xlatch4 vdd 0 fd4 vbp rst hold w4 wta_latch
+xlatch5 vdd 0 fd5 vbp rst hold w5 wta_latch
+xlatch6 vdd 0 fd6 vbp rst hold w6 wta_latch
+xlatch7 vdd 0 fd7 vbp rst hold w7 wta_latch
 
 * wire loads as in the macro
 cw_vbo vbo 0 20f
