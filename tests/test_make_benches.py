@@ -318,3 +318,71 @@ def test_sequence_counts_right_codes(tmp_path, sequence_bench):
     sources = code_sources(codes, SEQUENCE_START)
     values = run_figures(tmp_path, "sequence", stub_deck(bench, "correct_cycles", sources))
     assert values["correct_cycles"] == SEQUENCE_COUNT - 3
+
+
+# rivals bench
+
+RIVALS_START = make_benches.first_tick(RELEASE)
+
+
+@pytest.fixture(scope="module")
+def rivals_bench():
+    bench = make_benches.rivals_bench()
+    return bench, winners_from_inputs(bench, RIVALS_START, 11)
+
+
+def rival_figures(folder, bench, codes, figure):
+    print(f"rivals bench stand-in with codes {codes}")
+    return run_figures(folder, "rivals", stub_deck(bench, figure, code_sources(codes, RIVALS_START)))
+
+
+def test_crowd_conversions_lead_by_9_mv(rivals_bench):
+    bench, winners = rivals_bench
+    print("crowd conversions from the input sources")
+    rows = [line for line in bench if line.startswith("vin")]
+    assert len(rows) == 8
+    assert winners[8] == 5 and winners[9] == 2
+
+
+def test_crowd_counts_both_right(tmp_path, rivals_bench):
+    bench, winners = rivals_bench
+    values = rival_figures(tmp_path, bench, list(winners), "near_tie_code")
+    assert values["crowd_rival_right"] == 2
+    assert values["near_rival_right"] == 2
+    assert values["close_rival_right"] == 2
+
+
+def test_crowd_misses_a_wrong_and_an_invalid_code(tmp_path, rivals_bench):
+    bench, winners = rivals_bench
+    codes = list(winners)
+    codes[8] = (codes[8] + 1) % 8
+    codes[9] = None
+    values = rival_figures(tmp_path, bench, codes, "crowd_rival_right")
+    assert values["crowd_rival_right"] == 0
+
+
+def test_near_tie_takes_either_input(tmp_path, rivals_bench):
+    bench, winners = rivals_bench
+    for tie_code in (1, 6):
+        codes = list(winners)
+        codes[10] = tie_code
+        values = rival_figures(tmp_path, bench, codes, "near_tie_code")
+        assert values["near_tie_valid"] == 1
+        assert values["near_tie_code"] == tie_code
+
+
+def test_near_tie_without_valid_code(tmp_path, rivals_bench):
+    bench, winners = rivals_bench
+    codes = list(winners)
+    codes[10] = None
+    values = rival_figures(tmp_path, bench, codes, "near_tie_code")
+    assert values["near_tie_valid"] == 0
+    assert values["near_tie_code"] < 0
+
+
+def test_near_tie_with_a_third_channel(tmp_path, rivals_bench):
+    bench, winners = rivals_bench
+    codes = list(winners)
+    codes[10] = 3
+    values = rival_figures(tmp_path, bench, codes, "near_tie_code")
+    assert values["near_tie_valid"] == 0
