@@ -318,3 +318,133 @@ def test_sequence_counts_right_codes(tmp_path, sequence_bench):
     sources = code_sources(codes, SEQUENCE_START)
     values = run_figures(tmp_path, "sequence", stub_deck(bench, "correct_cycles", sources))
     assert values["correct_cycles"] == SEQUENCE_COUNT - 3
+
+
+# headroom bench
+
+HEADROOM_START = make_benches.first_tick(RELEASE)
+HEADROOM_SUPPLY = 1.8
+FLOOR_27C = 4 * 8.617333e-5 * 300.15
+
+
+@pytest.fixture(scope="module")
+def headroom_bench():
+    return make_benches.headroom_bench()
+
+
+def headroom_points():
+    """(conversion, level name, instant, time in ns) of every judged instant."""
+    points = []
+    for conversion, (*_, name) in enumerate(make_benches.HEADROOM_PLAN):
+        if name is None:
+            continue
+        for instant, offset in make_benches.HEADROOM_INSTANTS.items():
+            points.append((conversion, name, instant, HEADROOM_START + conversion * CONVERSION + offset))
+    return points
+
+
+def headroom_judged():
+    """(figure, level, instant, vds probe, vdsat probe) in the order the bench judges them."""
+    devices = make_benches.headroom_devices()
+    judged = []
+    for _, name, instant, _ in headroom_points():
+        for figure, instants, vds, vdsat in devices[name]:
+            if instant in instants:
+                judged.append((figure, name, instant, vds, vdsat))
+    return judged
+
+
+def probe_node(probe):
+    return "stub_" + re.sub(r"\W", "_", probe).strip("_")
+
+
+def headroom_stub(bench, values, temperature=27, omit=()):
+    """The bench's control code on stub sources: each device probe becomes a node whose level
+    at every judged instant is values[(probe, level, instant)], 0.5 V (vds) or 50 mV (vdsat)
+    where not given."""
+    control = bench[bench.index(".control"):]
+    end = next(index for index, line in enumerate(control) if line.startswith('echo "compare_headroom ='))
+    probes = sorted({probe for line in control[:end + 1] for probe in re.findall(r"@m\.[\w.]+\[\w+\]", line)})
+    lines = ["* stand-in for the device probes", f".temp {temperature}",
+             next(line for line in bench if line.startswith("bkt4 ")), "rkt4 kt4 0 1meg"]
+    for probe in probes:
+        if probe in omit:
+            continue
+        default = 0.5 if probe.endswith("[vds]") else 0.05
+        points = [(0.0, default)]
+        for _, name, instant, time in headroom_points():
+            level = values.get((probe, name, instant), default)
+            points += [(time - 1.0, level), (time + 1.0, level), (time + 1.2, default)]
+        text = " ".join(f"{time:g}n {level:g}" for time, level in points)
+        lines.append(f"v{probe_node(probe)} {probe_node(probe)} 0 pwl({text})")
+    lines.append("")
+    for line in control[:end + 1]:
+        for probe in probes:
+            line = line.replace(probe, f"v({probe_node(probe)})")
+        lines.append(line)
+    return lines + [".endc", "", ".end", ""]
+
+
+def expected_margin(vds, vdsat, floor=FLOOR_27C):
+    return 1000 * (abs(vds) - max(abs(vdsat), floor))
+
+
+def test_headroom_judges_every_level_and_instant():
+    judged = headroom_judged()
+    print(f"{len(judged)} margins judged")
+    assert {(name, instant) for _, name, instant, _, _ in judged} == {
+        (name, instant) for name in ("0v8", "1v2", "1v2_pair") for instant in ("sample", "compare")}
+    figures = {figure for figure, *_ in judged}
+    for figure in ("input_winner", "input_runner_up", "tail", "boost", "load_winner", "follower_winner",
+                   "dump_winner", "f_source"):
+        assert figure in figures
+
+
+def test_headroom_known_margins(tmp_path, headroom_bench):
+    judged = {(figure, name, instant): (vds, vdsat) for figure, name, instant, vds, vdsat in headroom_judged()}
+    tail = judged[("tail", "0v8", "compare")]
+    load = judged[("load_winner", "1v2", "sample")]
+    source = judged[("f_source", "1v2_pair", "compare")]
+    values = {
+        (tail[0], "0v8", "compare"): 0.25, (tail[1], "0v8", "compare"): 0.2,
+        (load[0], "1v2", "sample"): -0.3, (load[1], "1v2", "sample"): -0.01,
+        (source[0], "1v2_pair", "compare"): -0.18, (source[1], "1v2_pair", "compare"): -0.15,
+    }
+    print("headroom bench stand-in with three set devices")
+    figures = run_figures(tmp_path, "headroom", headroom_stub(headroom_bench, values))
+    assert figures["margin_tail_compare_0v8"] == pytest.approx(50.0, abs=0.01)
+    assert figures["margin_load_winner_sample_1v2"] == pytest.approx(expected_margin(0.3, 0.01), abs=0.01)
+    assert figures["margin_f_source_compare_1v2_pair"] == pytest.approx(30.0, abs=0.01)
+    # the same tail one instant earlier keeps the default levels
+    assert figures["margin_tail_sample_0v8"] == pytest.approx(expected_margin(0.5, 0.05), abs=0.01)
+    assert figures["compare_headroom"] == pytest.approx(30.0, abs=0.01)
+
+
+@pytest.mark.parametrize("position", ["first", "last"])
+def test_headroom_worst_in_both_orders(tmp_path, headroom_bench, position):
+    judged = headroom_judged()
+    low, high = (judged[0], judged[-1]) if position == "first" else (judged[-1], judged[0])
+    values = {(low[3], low[1], low[2]): 0.12, (low[4], low[1], low[2]): 0.11,
+              (high[3], high[1], high[2]): 0.14, (high[4], high[1], high[2]): 0.11}
+    print(f"headroom bench stand-in, lowest margin on the {position} judged device")
+    figures = run_figures(tmp_path, "headroom", headroom_stub(headroom_bench, values))
+    assert figures[f"margin_{low[0]}_{low[2]}_{low[1]}"] == pytest.approx(10.0, abs=0.01)
+    assert figures[f"margin_{high[0]}_{high[2]}_{high[1]}"] == pytest.approx(30.0, abs=0.01)
+    assert figures["compare_headroom"] == pytest.approx(10.0, abs=0.01)
+
+
+@pytest.mark.parametrize("temperature", [-40, 105])
+def test_headroom_floor_is_four_thermal_voltages(tmp_path, headroom_bench, temperature):
+    print(f"headroom bench stand-in at {temperature} C, every device in weak inversion")
+    figures = run_figures(tmp_path, "headroom", headroom_stub(headroom_bench, {}, temperature))
+    floor = 4 * 8.617333e-5 * (temperature + 273.15)
+    assert figures["compare_headroom"] == pytest.approx(1000 * (0.5 - floor), abs=0.01)
+
+
+def test_headroom_missing_probe_fails(tmp_path, headroom_bench):
+    figure, name, instant, vds, vdsat = headroom_judged()[5]
+    print(f"headroom bench stand-in without {vdsat}")
+    log = run_deck(tmp_path, "headroom", headroom_stub(headroom_bench, {}, omit=(vdsat,)))
+    assert errors(log), log
+    assert printed(log).get(f"margin_{figure}_{instant}_{name}") == -10000
+    assert printed(log).get("compare_headroom", -10000) == -10000

@@ -293,12 +293,155 @@ def rivals_bench():
     return lines + footer()
 
 
+# Judged conversions: rivals' level, winner and its level, runner-up and its level, name.
+# The crowd at 0.8 V follows a conversion at 1.2 V, where the extractor sat nearest the supply
+# at ff_hot. In the pair at 1.2 V the two bright inputs share the tail, as at a tie, so their
+# drains sit lowest while both conduct.
+HEADROOM_PLAN = [
+    (0.98, 5, 1.00, 4, 0.98, None),
+    (1.18, 0, 1.20, 1, 1.18, None),
+    (0.80, 7, 0.82, 6, 0.80, "0v8"),
+    (1.18, 3, 1.20, 4, 1.18, "1v2"),
+    (0.80, 1, 1.20, 2, 1.191, "1v2_pair"),
+]
+HEADROOM_INSTANTS = {"sample": 7 * TICK - 0.3, "compare": 7.5 * TICK + 10}
+COPIED_DEVICES = ["xin", "xtail", "xboost", "xbsw"]
+
+
+def slice_devices(path=Path(__file__).resolve().parent.parent / "circuits" / "wta_slice.spice"):
+    """Model and parameters of the slice's signal-path devices, as the slice file gives them."""
+    devices = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0] in COPIED_DEVICES:
+            devices[words[0]] = (words[5], " ".join(words[6:]))
+    missing = [name for name in COPIED_DEVICES if name not in devices]
+    if missing:
+        raise ValueError(f"{path} has no device {', '.join(missing)}")
+    return devices
+
+
+def copy_device(name, drain, gate, source, device, own=()):
+    """A measuring copy whose terminals follow the given nodes, except its own nodes, which
+    only the copies share; the macro sees nothing of it."""
+    model, parameters = device
+    lines = []
+    nodes = []
+    for terminal, node in (("d", drain), ("g", gate), ("s", source)):
+        if node == "0" or node in own:
+            nodes.append(node)
+        else:
+            nodes.append(f"{name}_{terminal}")
+            lines.append(f"e{name}_{terminal} {name}_{terminal} 0 {node} 0 1")
+    lines.append(f"x{name} {' '.join(nodes)} 0 {model} {parameters}")
+    return lines
+
+
+def headroom_devices():
+    """(figure name, instants, vds probe, vdsat probe) of each judged device, by level."""
+    extractor = "@m.xdut.xextractor"
+    pfet_lvt = "msky130_fd_pr__pfet_01v8_lvt"
+    pfet = "msky130_fd_pr__pfet_01v8"
+    both = ("sample", "compare")
+    devices = {}
+    for rest, winner, _, runner_up, runner_level, name in HEADROOM_PLAN:
+        if name is None:
+            continue
+        # a runner-up that still shares the tail keeps its load and followers conducting
+        sharing = both if runner_level > rest else ("sample",)
+        rows = []
+        for role, channel, instants in (("winner", winner, both), ("runner_up", runner_up, both)):
+            probe = f"@m.xcopy_in{channel}.msky130_fd_pr__nfet_01v8_lvt"
+            rows.append((f"input_{role}", instants, probe))
+        rows.append(("tail", both, "@m.xcopy_tail.msky130_fd_pr__nfet_01v8"))
+        rows.append(("boost", ("sample",), "@m.xcopy_boost.msky130_fd_pr__nfet_01v8"))
+        for role, channel, instants in (("winner", winner, both), ("runner_up", runner_up, sharing)):
+            rows.append((f"load_{role}", instants, f"{extractor}.xload{channel}.{pfet_lvt}"))
+            rows.append((f"follower_{role}", instants, f"{extractor}.xfol{channel}.{pfet_lvt}"))
+            rows.append((f"dump_{role}", instants, f"{extractor}.xdump{channel}.{pfet_lvt}"))
+        rows.append(("f_source", both, f"{extractor}.xfsrc.{pfet}"))
+        devices[name] = [(figure, instants, f"{probe}[vds]", f"{probe}[vdsat]")
+                         for figure, instants, probe in rows]
+    return devices
+
+
+def headroom_copies():
+    sizes = slice_devices()
+    lines = ["* Measuring copies of the array's signal-path devices. The array is simulated from its",
+             "* extraction, where its devices are renumbered, so each copy's terminals follow the real",
+             "* nodes through unity-gain sources and its vds and vdsat are the real device's at nominal",
+             "* parameters. The copies draw no current from the macro.",
+             "* The top plates are named as the extraction names them (xchN_top), because signoff maps",
+             "* xchN.top only for an array instanced in the deck itself, so the bench needs the layout."]
+    channels = sorted({channel for _, winner, _, runner_up, _, name in HEADROOM_PLAN if name
+                       for channel in (winner, runner_up)})
+    for channel in channels:
+        lines += copy_device(f"copy_in{channel}", f"xdut.x{channel}",
+                             f"xdut.xarray.xch{channel}_top", "xdut.vs", sizes["xin"])
+    lines += copy_device("copy_tail", "xdut.vs", "iref", "0", sizes["xtail"])
+    lines += ["* boost leg, switch and unit, whose middle node the extraction does not name"]
+    lines += copy_device("copy_switch", "xdut.vs", "xdut.bst", "copy_leg", sizes["xbsw"], own={"copy_leg"})
+    lines += copy_device("copy_boost", "copy_leg", "iref", "0", sizes["xboost"], own={"copy_leg"})
+    lines += ["", "* 4 kT/q, the saturation voltage of a device in weak inversion",
+              "bkt4 kt4 0 v=4*8.617333e-5*(temper+273.15)", "rkt4 kt4 0 1meg", ""]
+    return lines
+
+
+def headroom_bench():
+    """Saturation margins of the signal path at the end of sampling and 10 ns into the compare phase."""
+    release = 20.0
+    start = first_tick(release)
+    schedule = []
+    for rest, winner, top, runner_up, runner_level, _ in HEADROOM_PLAN:
+        row = [rest] * 8
+        row[winner], row[runner_up] = top, runner_level
+        schedule.append(row)
+    devices = headroom_devices()
+    lines = header("saawta compare headroom", "headroom", "vdd vdd 0 {vdd}", release)
+    lines += input_sources(schedule, start) + instances() + headroom_copies()
+    saves = ["v(kt4)"]
+    for rows in devices.values():
+        for _, _, vds, vdsat in rows:
+            saves += [vds, vdsat]
+    lines += tran(start + len(HEADROOM_PLAN) * CONVERSION + 2, list(dict.fromkeys(saves)))
+    lines += ["* Margin of each device in mV: |V_DS| less the larger of |V_DSAT| and 4 kT/q, whose",
+              "* floor stands for the saturation voltage in weak inversion. Losing loads and followers",
+              "* leave saturation by design in the compare phase, so the runner-up's are judged there",
+              "* only while it still shares the tail, and the boost unit only while it conducts. A",
+              "* margin whose probe is missing stays at -10 V.",
+              "let worst = 1e6"]
+    for conversion, (*_, name) in enumerate(HEADROOM_PLAN):
+        if name is None:
+            continue
+        for instant, offset in HEADROOM_INSTANTS.items():
+            time = start + conversion * CONVERSION + offset
+            point = f"{instant}_{name}"
+            lines.append(f"meas tran kt4_{point} find v(kt4) at={time:g}n")
+            for figure, instants, vds, vdsat in devices[name]:
+                if instant not in instants:
+                    continue
+                key = f"{figure}_{point}"
+                sat = f"abs(vdsat_{key})"
+                floor = f"(kt4_{point} - {sat})*(kt4_{point} gt {sat})"
+                lines += [
+                    f"meas tran vds_{key} find {vds} at={time:g}n",
+                    f"meas tran vdsat_{key} find {vdsat} at={time:g}n",
+                    "let margin = -10000",
+                    f"let margin = 1000*(abs(vds_{key}) - {sat} - {floor})",
+                    f'echo "margin_{key} = $&margin"',
+                    "let worst = worst + (margin - worst)*(margin lt worst)",
+                ]
+    lines += ['echo "compare_headroom = $&worst"']
+    return lines + footer()
+
+
 BENCHES = {
     "rivals": rivals_bench,
     "function": function_bench,
     "decision": decision_bench,
     "sequence": sequence_bench,
     "startup": startup_bench,
+    "headroom": headroom_bench,
 }
 
 
