@@ -31,11 +31,13 @@ xir7 ir7 iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps
 * reference path load, matched to the extractor loads
 xrload xr xr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 
-* divider, vr_set = 0.6 xr + 0.16 vdd
-xr_top vr_set xr vss sky130_fd_pr__res_high_po_0p35 l=90
-xr_up vdd vr_set vss sky130_fd_pr__res_high_po_0p35 l=336
-xr_down vr_set vss vss sky130_fd_pr__res_high_po_0p35 l=224
-* 83, 312 and 208 kohm
+* divider, vr_set = 0.35 xr + 0.31 vdd
+xr_top vr_set xr vss sky130_fd_pr__res_high_po_0p35 l=154
+xr_up vdd vr_set vss sky130_fd_pr__res_high_po_0p35 l=173
+xr_down vr_set vss vss sky130_fd_pr__res_high_po_0p35 l=158
+* 154, 173 and 158 kohm at tt. vr sits at 0.78 V at ss_cold, where the tails at 0.8 V and the
+* input devices of two rivals at 1.2 V keep equal margins in the compare phase, and at 0.86 to
+* 1.11 V at the other corners, nearer the middle of the input range than xr would put it.
 
 * vr buffer, unity gain
 xbuf_tail buf_tail iref vss vss sky130_fd_pr__nfet_01v8 w=27 l=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 nf=1
@@ -45,7 +47,7 @@ xbuf_inp buf_mirror vr_set buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=
 xbuf_inn vr vr buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 xbuf_mirror buf_mirror buf_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 xbuf_load vr buf_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-* lvt pair, vr falls to 0.75 V at ss_cold
+* lvt pair, for vr down to 0.78 V at ss_cold
 xvr_decap vr vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 * 5.9 pF against the 4.7 pF of the nine bottom plates that switch
 

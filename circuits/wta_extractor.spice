@@ -13,53 +13,59 @@ xload5 x5 vc s5 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=2
 xload6 x6 vc s6 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 xload7 x7 vc s7 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 xloado xo vc so vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-* same size as the reference path's load, which has no resistor, so vr sits 35 to 80 mV above
-* the sampled drain; 9 um2 of gate each on vc
+* Same size as the reference path's load. L 0.75 splits the headroom best between the tails
+* while sampling at ss_cold and the f source in the compare phase at the hot corners: a longer
+* or narrower load moves margin from the first to the second at a loss, and a long one's gate
+* area on vc leaves the winning load in triode 10 ns into the compare phase.
 
-* load degeneration, 9.5 kohm at tt (l 8.6 um of high-sheet poly)
-xdeg0 vdd s0 vss sky130_fd_pr__res_high_po_0p35 l=8.6
-xdeg1 vdd s1 vss sky130_fd_pr__res_high_po_0p35 l=8.6
-xdeg2 vdd s2 vss sky130_fd_pr__res_high_po_0p35 l=8.6
-xdeg3 vdd s3 vss sky130_fd_pr__res_high_po_0p35 l=8.6
-xdeg4 vdd s4 vss sky130_fd_pr__res_high_po_0p35 l=8.6
-xdeg5 vdd s5 vss sky130_fd_pr__res_high_po_0p35 l=8.6
-xdeg6 vdd s6 vss sky130_fd_pr__res_high_po_0p35 l=8.6
-xdeg7 vdd s7 vss sky130_fd_pr__res_high_po_0p35 l=8.6
-xdego vdd so vss sky130_fd_pr__res_high_po_0p35 l=8.6
-* Divides the load gm by about 2.4, so the loop crosses under 100 MHz at every corner with no
-* added drain capacitance.
-* Its drop (0.16 V at ib/2) lowers the sampled drain and comes out of the tail headroom.
+* load degeneration, 4.2 kohm at tt (l 3.2 um of high-sheet poly)
+xdeg0 vdd s0 vss sky130_fd_pr__res_high_po_0p35 l=3.2
+xdeg1 vdd s1 vss sky130_fd_pr__res_high_po_0p35 l=3.2
+xdeg2 vdd s2 vss sky130_fd_pr__res_high_po_0p35 l=3.2
+xdeg3 vdd s3 vss sky130_fd_pr__res_high_po_0p35 l=3.2
+xdeg4 vdd s4 vss sky130_fd_pr__res_high_po_0p35 l=3.2
+xdeg5 vdd s5 vss sky130_fd_pr__res_high_po_0p35 l=3.2
+xdeg6 vdd s6 vss sky130_fd_pr__res_high_po_0p35 l=3.2
+xdeg7 vdd s7 vss sky130_fd_pr__res_high_po_0p35 l=3.2
+xdego vdd so vss sky130_fd_pr__res_high_po_0p35 l=3.2
+* The least that keeps the extractor loop at 50 deg at ff_hot. Each kohm costs about 20 mV of
+* the tails' sampling headroom at ss_cold, where it drops 87 mV at ib/2.
 
 * followers from the follower gates to f, lowest drain wins; each latch gets half
-xfol0 fd0 g0 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xfol1 fd1 g1 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xfol2 fd2 g2 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xfol3 fd3 g3 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xfol4 fd4 g4 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xfol5 fd5 g5 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xfol6 fd6 g6 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xfol7 fd7 g7 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-* shortest L for the lowest V_SG, weak inversion while sampling; W 8 for a tight split
-* between the two halves under mismatch
+xfol0 fd0 g0 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xfol1 fd1 g1 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xfol2 fd2 g2 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xfol3 fd3 g3 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xfol4 fd4 g4 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xfol5 fd5 g5 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xfol6 fd6 g6 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xfol7 fd7 g7 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+* Shortest L for the lowest V_SG. A wider follower lifts the sampled drain at ss_cold but
+* sits nearer 0 V of V_SG at ff_hot, which narrows the winner's lead over a crowd of rivals:
+* at W 24 two copy conversions of seed 1 at ff_hot set no latch, at W 8 the tails kept 10 mV
+* at ss_cold.
 
 * second half of each follower, into the tracking sink
-xdump0 sum g0 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xdump1 sum g1 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xdump2 sum g2 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xdump3 sum g3 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xdump4 sum g4 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xdump5 sum g5 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xdump6 sum g6 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xdump7 sum g7 f vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xdump0 sum g0 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xdump1 sum g1 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xdump2 sum g2 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xdump3 sum g3 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xdump4 sum g4 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xdump5 sum g5 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xdump6 sum g6 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xdump7 sum g7 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 * matched to the latch half
 
 * source into f
 xfsrc f vbp vdd vdd sky130_fd_pr__pfet_01v8 w=116 l=0.5 ad=33.64 as=33.64 pd=232.58 ps=232.58 nf=1
-* about 65 uA at tt; L 0.5 keeps its gate charge off f, where a 200 um device at L 1 set the second pole
+* about 95 uA while sampling at tt; L 0.5 keeps its gate charge off f, where a 200 um device at
+* L 1 set the second pole
 
 * shifter from f to vc
-xshift vc vc f vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
-* about 40 uA, near twice the followers' sampling density, so the sampled drain sits about 20 mV above vc
+xshift vc vc f vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 pd=320.58 ps=320.58 nf=1
+* Wide for a low V_SG in the compare phase, which keeps f under the supply at the hot corners
+* (35 mV more margin for the f source than at W 80). It runs at 1.6 times the followers'
+* sampling density, so the sampled drain sits 25 mV (ss_cold) to 60 mV (tt) above vc.
 
 * tracking sink, five times the followers' second half
 xsum sum sum vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
@@ -71,8 +77,9 @@ xsink vc sum vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.4 ad=4.35 as=4.35 pd=30.58
 
 * fixed source into vc
 xfix vc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=0.5 ad=18.27 as=18.27 pd=126.58 ps=126.58 nf=1
-* about 35 uA, so the mirror can run at 2.5 times the follower current, which brings its gm
-* near the shifter's. It also sets the followers' share of the f source: at W 45 the winner's latch
-* half fell under its reference at ff_hot in 3 of 8 seeds, where the losing followers leak.
+* about 55 uA while sampling at tt, so the mirror can run at 2.5 times the follower current,
+* which brings its gm near the shifter's. It also sets the followers' share of the f source:
+* at W 45 the winner's latch half fell under its reference at ff_hot in 3 of 8 seeds, where
+* the losing followers leak.
 
 .ends wta_extractor
