@@ -354,3 +354,60 @@ the line of seven rivals at 1.2 V (26 ns at 9 mV), and the bench's mark for no d
 was drawn as a time. The script now splits the points by the bench's ``series`` column, names the
 leads with no decision in each panel and leaves them out of the curves, and fails on a series it
 does not know.
+
+The load resistors took the tails' headroom at ss_cold
+------------------------------------------------------
+
+The headroom bench (extracted array) found the tails out of saturation at the end of sampling at
+ss_cold by 19 to 23 mV on the extractor with 9.5 kohm under each load, and the input devices of
+two rivals 9 mV apart at 1.2 V only 20 mV inside saturation 10 ns into the compare phase, where
+the bright drains ride 0.1 V above ``vs``. The resistors dropped 0.16 V at ib/2 while sampling,
+and ``vr`` sat at 0.73 V, so a 1.2 V input lifted its gate by about 0.37 V. At ff_hot the f source kept
+only 14 mV with seven rivals 20 mV under the winner.
+
+Taking the resistors out (headroom bench, four corners) gave the tails 124 mV at ss_cold but left
+the f source 17 mV in triode at ss_hot and 12 mV at ff_hot in that crowd, because the winning
+load carries only about ib/11 there and its V_SG falls to 0.30 V (ff_hot) against the shifter's
+0.18 V. With loads of L 1 um, a shifter of W 160 um and followers of W 16 um the worst margin
+rose to 44 mV, but the extractor loop then crossed at 218 MHz with 18.6 deg at tt and 20.7 deg
+at ff_hot (loop bench). Two other ways to the same crossing failed as well. A tracking sink of
+ratio 8 with 3.2 kohm under each load gave 56 deg at tt but 37 deg at ff_hot, because the mirror
+raises the loop gain above the ``vc`` pole as much as it raises that pole. 3.2 kohm with the sink
+at ratio 5 gave 59 and 42 deg. All resistances here are at tt.
+
+The loads now keep 4.2 kohm (at tt) each, the least that holds the loop at 50 deg at ff_hot, and
+``vr`` is made as 0.35 xr + 0.31 vdd in place of 0.6 xr + 0.16 vdd, which puts it at 0.78 V at
+ss_cold, where the tails at 0.8 V and two rivals at 1.2 V keep equal margins.
+
+Long-channel loads cost twice the headroom of degeneration
+----------------------------------------------------------
+
+A load gives the loop a lower gm at the winner's current either through source degeneration,
+which costs I R of headroom for a gm cut of 1 + gm R, or through strong inversion, where the
+same cut needs an overdrive of about twice that. Both were run without load resistors (headroom
+bench, extracted array):
+
+1. W 6 um L 3 um (W/L 2, strong inversion): at ss_cold the tails left saturation by 45 mV at
+   the end of sampling, the boost unit by 48 mV, and the input device of the brighter of two
+   rivals at 1.2 V by 39 mV in the compare phase.
+2. W 36 um L 3 um (W/L 12, the headroom of W 12 um L 1 um): the tails kept 88 mV at ss_cold,
+   but the nine gates put about 8 pF on ``vc``, so 10 ns into the compare phase the winning load
+   still sat 80 mV (ss_cold) to 190 mV (ff_hot) inside triode, and the loop bench found a loop
+   gain of 0.98 at its lowest tone at tt, with no crossing to judge.
+
+The loads stay at W 12 um L 0.75 um with degeneration. In DC runs of single loads (W 3 to 48 um,
+L 0.35 to 4 um, at the sampling current of ss_cold and the crowd's compare current of the hot
+corners), L 0.75 splits the margin best between the tails at ss_cold and the f source at the hot
+corners.
+
+Wide followers starved the latch at ff_hot
+------------------------------------------
+
+Followers of W 24 um (with the shifter at W 160 um and 4.2 kohm under the loads) gave the tails
+43 mV at ss_cold, against 10 mV at W 8 um, because they run at a lower V_SG while sampling and
+lift the sampled drain. At ff_hot, though, the winning follower then sits at 10 to 30 mV of V_SG,
+so the winner's drain stays within 57 to 82 mV of the seven rivals' 10 ns into a copy conversion,
+against 79 to 114 mV on the extractor before the change, and in seed 1 of the mismatch bench
+(ff_hot) the conversions at 0.8 V and 1.0 V set no latch at all (copy_error 1000 mV). The
+followers are now W 12 um: the tails keep 21 mV at ss_cold, and the same seed sets its latches
+18, 14, 22 and 19 ns after ``az`` opens, against 20, 15, 25 and 21 ns before.
