@@ -411,3 +411,27 @@ against 79 to 114 mV on the extractor before the change, and in seed 1 of the mi
 (ff_hot) the conversions at 0.8 V and 1.0 V set no latch at all (copy_error 1000 mV). The
 followers are now W 12 um: the tails keep 21 mV at ss_cold, and the same seed sets its latches
 18, 14, 22 and 19 ns after ``az`` opens, against 20, 15, 25 and 21 ns before.
+
+Less degeneration leaves more of the loads' mismatch
+----------------------------------------------------
+
+The loads run in moderate inversion at the sampled current (about 20 uA) and carry only a third
+of it at a tie with six inputs 20 mV lower, so their threshold mismatch does not cancel exactly
+between the two currents. The 9.5 kohm resistors flattened gm/I over that range, and 4.2 kohm
+flattens it less. Over seeds 1 to 4 of the mismatch bench the offset sigma per channel rose by
+about 35 % at ss_cold (largest 1.54 mV against 1.13 mV) and 18 % at ff_hot (1.82 mV against
+1.55 mV), and 9.5 kohm on the present extractor gave the old figures back at ss_cold. Over seeds
+1 to 34 at ff_hot the largest sigma is 1.14 mV (channel 6), against 1.00 mV over 40 seeds in the
+CI run before the change, so the 2 mV rows still hold there.
+
+The copy of seed 32 at ff_hot fails on the fixed latch reference
+----------------------------------------------------------------
+
+With the present extractor seed 34 at ff_hot gives a copy error of 3.6 mV in place of 15.0 mV,
+and the other seeds up to 33 give 4.9 mV at most (mismatch bench, seeds 1 to 34). Seed 32 still
+sets no latch in the conversion of channel 7 at 0.82 V after one at 1.2 V, but its operating
+point is no longer pinned at the supply: 38 ns after ``trk`` closes, node ``f`` sits 186 mV under
+the supply (the f source 56 mV inside saturation), the winning follower conducts at 93 mV of V_SG,
+and the winner's drain is 116 mV under the seven rivals'. The winner's latch half has settled at
+5.5 uA against the 7.5 uA reference, while the seven losers' halves carry 1.0 uA each. A decision
+by comparison among the channels would take channel 7 here, so this seed waits for the new latch.
