@@ -435,3 +435,15 @@ the supply (the f source 56 mV inside saturation), the winning follower conducts
 and the winner's drain is 116 mV under the seven rivals'. The winner's latch half has settled at
 5.5 uA against the 7.5 uA reference, while the seven losers' halves carry 1.0 uA each. A decision
 by comparison among the channels would take channel 7 here, so this seed waits for the new latch.
+
+Two latches set at ff_hot with one follower current under the reference
+-----------------------------------------------------------------------
+
+With the present extractor, seeds 1 to 11 of the near-rival bench are right at ss_cold, seed 11
+included, where both rivals had set before. At ff_hot seed 11 still sets both latches in the
+conversion with channel 3 at 1.2 V and channel 4 at 1.191 V. The traces show the extractor
+decided: when the latch reset is released, channel 3's latch half carries 13.1 uA and channel
+4's 5.0 uA against the 7.5 uA reference, and ``f`` sits 0.30 V under the supply. Channel 3's
+latch sets 10.2 ns after ``trk`` closes, and channel 4's follows 0.2 ns later while its current is
+still 4.6 uA, before the lockout through ``any`` acts. The fault lies in the latch's release,
+which the new latch replaces.
