@@ -464,3 +464,96 @@ integration capacitor typed at three times its value (W 12.6 um in place of 4.2 
 copy the decision bench gives 32.7 ns at ff_hot and 27.0 ns at tt, against 22.0 and 19.4 ns
 without it (extracted array). The model has not been refitted to the race yet, so its
 `decision_time_model` row was not run on the fault.
+
+The load resistors took the tails' headroom at ss_cold
+------------------------------------------------------
+
+The headroom bench (extracted array) found the tails out of saturation at the end of sampling at
+ss_cold by 19 to 23 mV on the extractor with 9.5 kohm under each load, and the input devices of
+two rivals 9 mV apart at 1.2 V only 20 mV inside saturation 10 ns into the compare phase, where
+the bright drains ride 0.1 V above ``vs``. The resistors dropped 0.16 V at ib/2 while sampling,
+and ``vr`` sat at 0.73 V, so a 1.2 V input lifted its gate by about 0.37 V. At ff_hot the f source kept
+only 14 mV with seven rivals 20 mV under the winner.
+
+Taking the resistors out (headroom bench, four corners) gave the tails 124 mV at ss_cold but left
+the f source 17 mV in triode at ss_hot and 12 mV at ff_hot in that crowd, because the winning
+load carries only about ib/11 there and its V_SG falls to 0.30 V (ff_hot) against the shifter's
+0.18 V. With loads of L 1 um, a shifter of W 160 um and followers of W 16 um the worst margin
+rose to 44 mV, but the extractor loop then crossed at 218 MHz with 18.6 deg at tt and 20.7 deg
+at ff_hot (loop bench). Two other ways to the same crossing failed as well. A tracking sink of
+ratio 8 with 3.2 kohm under each load gave 56 deg at tt but 37 deg at ff_hot, because the mirror
+raises the loop gain above the ``vc`` pole as much as it raises that pole. 3.2 kohm with the sink
+at ratio 5 gave 59 and 42 deg. All resistances here are at tt.
+
+The loads now keep 4.2 kohm (at tt) each, the least that holds the loop at 50 deg at ff_hot, and
+``vr`` is made as 0.35 xr + 0.31 vdd in place of 0.6 xr + 0.16 vdd, which puts it at 0.78 V at
+ss_cold, where the tails at 0.8 V and two rivals at 1.2 V keep equal margins.
+
+Long-channel loads cost twice the headroom of degeneration
+----------------------------------------------------------
+
+A load gives the loop a lower gm at the winner's current either through source degeneration,
+which costs I R of headroom for a gm cut of 1 + gm R, or through strong inversion, where the
+same cut needs an overdrive of about twice that. Both were run without load resistors (headroom
+bench, extracted array):
+
+1. W 6 um L 3 um (W/L 2, strong inversion): at ss_cold the tails left saturation by 45 mV at
+   the end of sampling, the boost unit by 48 mV, and the input device of the brighter of two
+   rivals at 1.2 V by 39 mV in the compare phase.
+2. W 36 um L 3 um (W/L 12, the headroom of W 12 um L 1 um): the tails kept 88 mV at ss_cold,
+   but the nine gates put about 8 pF on ``vc``, so 10 ns into the compare phase the winning load
+   still sat 80 mV (ss_cold) to 190 mV (ff_hot) inside triode, and the loop bench found a loop
+   gain of 0.98 at its lowest tone at tt, with no crossing to judge.
+
+The loads stay at W 12 um L 0.75 um with degeneration. In DC runs of single loads (W 3 to 48 um,
+L 0.35 to 4 um, at the sampling current of ss_cold and the crowd's compare current of the hot
+corners), L 0.75 splits the margin best between the tails at ss_cold and the f source at the hot
+corners.
+
+Wide followers starved the latch at ff_hot
+------------------------------------------
+
+Followers of W 24 um (with the shifter at W 160 um and 4.2 kohm under the loads) gave the tails
+43 mV at ss_cold, against 10 mV at W 8 um, because they run at a lower V_SG while sampling and
+lift the sampled drain. At ff_hot, though, the winning follower then sits at 10 to 30 mV of V_SG,
+so the winner's drain stays within 57 to 82 mV of the seven rivals' 10 ns into a copy conversion,
+against 79 to 114 mV on the extractor before the change, and in seed 1 of the mismatch bench
+(ff_hot) the conversions at 0.8 V and 1.0 V set no latch at all (copy_error 1000 mV). The
+followers are now W 12 um: the tails keep 21 mV at ss_cold, and the same seed sets its latches
+18, 14, 22 and 19 ns after ``az`` opens, against 20, 15, 25 and 21 ns before.
+
+Less degeneration leaves more of the loads' mismatch
+----------------------------------------------------
+
+The loads run in moderate inversion at the sampled current (about 20 uA) and carry only a third
+of it at a tie with six inputs 20 mV lower, so their threshold mismatch does not cancel exactly
+between the two currents. The 9.5 kohm resistors flattened gm/I over that range, and 4.2 kohm
+flattens it less. Over seeds 1 to 4 of the mismatch bench the offset sigma per channel rose by
+about 35 % at ss_cold (largest 1.54 mV against 1.13 mV) and 18 % at ff_hot (1.82 mV against
+1.55 mV), and 9.5 kohm on the present extractor gave the old figures back at ss_cold. Over seeds
+1 to 34 at ff_hot the largest sigma is 1.14 mV (channel 6), against 1.00 mV over 40 seeds in the
+CI run before the change, so the 2 mV rows still hold there.
+
+The copy of seed 32 at ff_hot fails on the fixed latch reference
+----------------------------------------------------------------
+
+With the present extractor seed 34 at ff_hot gives a copy error of 3.6 mV in place of 15.0 mV,
+and the other seeds up to 33 give 4.9 mV at most (mismatch bench, seeds 1 to 34). Seed 32 still
+sets no latch in the conversion of channel 7 at 0.82 V after one at 1.2 V, but its operating
+point is no longer pinned at the supply: 38 ns after ``trk`` closes, node ``f`` sits 186 mV under
+the supply (the f source 56 mV inside saturation), the winning follower conducts at 93 mV of V_SG,
+and the winner's drain is 116 mV under the seven rivals'. The winner's latch half has settled at
+5.5 uA against the 7.5 uA reference, while the seven losers' halves carry 1.0 uA each. A decision
+by comparison among the channels would take channel 7 here, so this seed waits for the new latch.
+
+Two latches set at ff_hot with one follower current under the reference
+-----------------------------------------------------------------------
+
+With the present extractor, seeds 1 to 11 of the near-rival bench are right at ss_cold, seed 11
+included, where both rivals had set before. At ff_hot seed 11 still sets both latches in the
+conversion with channel 3 at 1.2 V and channel 4 at 1.191 V. The traces show the extractor
+decided: when the latch reset is released, channel 3's latch half carries 13.1 uA and channel
+4's 5.0 uA against the 7.5 uA reference, and ``f`` sits 0.30 V under the supply. Channel 3's
+latch sets 10.2 ns after ``trk`` closes, and channel 4's follows 0.2 ns later while its current is
+still 4.6 uA, before the lockout through ``any`` acts. The fault lies in the latch's release,
+which the new latch replaces.
