@@ -153,8 +153,7 @@ xarray ext_vdd 0 ext_in0 ext_in1 ext_in2 ext_in3 ext_in4 ext_in5 ext_in6 ext_in7
 xextractor ext_vdd 0 ext_x0 ext_x1 ext_x2 ext_x3 ext_x4 ext_x5 ext_x6 ext_x7 ext_xo
 + ext_g0 ext_x1 ext_x2 ext_x3 ext_x4 ext_x5 ext_x6 ext_x7 ext_vbp
 + ext_fd0 ext_fd1 ext_fd2 ext_fd3 ext_fd4 ext_fd5 ext_fd6 ext_fd7 wta_extractor
-xbias ext_vdd 0 ext_iref ext_xr ext_vbp ext_ibn ext_ir0 ext_ir1 ext_ir2 ext_ir3 ext_ir4 ext_ir5 ext_ir6 ext_ir7
-+ ext_vr wta_bias
+xbias ext_vdd 0 ext_iref ext_xr ext_vbp ext_ibn ext_vr wta_bias
 
 * latches held clear as the extractor's loads
 xlatch0 ext_vdd 0 ext_fd0 ext_vbp ext_rst ext_hold ext_fw0 wta_latch

@@ -53,7 +53,7 @@ xarray vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 vbo vr x0 x1 x2 x3 x4 x5 x6 x7 xo x
 + az_n az_p ref_n ref_p trk_n trk_p bst wta_array
 xextractor vdd 0 x0 x1 x2 x3 x4 x5 x6 x7 xo x0 x1 x2 x3 x4 x5 x6 x7 vbp
 + fd0 fd1 fd2 fd3 fd4 fd5 fd6 fd7 wta_extractor
-xbias vdd 0 iref xr vbp ibn ir0 ir1 ir2 ir3 ir4 ir5 ir6 ir7 vr wta_bias
+xbias vdd 0 iref xr vbp ibn vr wta_bias
 ribn ibn 0 50k noisy=0
 xlatch0 vdd 0 fd0 vbp rst hold w0 wta_latch
 xlatch1 vdd 0 fd1 vbp rst hold w1 wta_latch

@@ -30,7 +30,7 @@ xfollower vdd vss ibn in0 in1 in2 in3 in4 in5 in6 in7 win0 win1 win2 win3 win4 w
 + any vbo out out wta_follower
 
 * bias and vr
-xbias vdd vss iref xr vbp ibn ir0 ir1 ir2 ir3 ir4 ir5 ir6 ir7 vr wta_bias
+xbias vdd vss iref xr vbp ibn vr wta_bias
 
 * estimated wire loads, output-path plate to the follower; the array's own rails come
 * with its extraction

@@ -1,6 +1,6 @@
 * Bias and sampling reference
 
-.subckt wta_bias vdd vss iref xr vbp ibn ir0 ir1 ir2 ir3 ir4 ir5 ir6 ir7 vr
+.subckt wta_bias vdd vss iref xr vbp ibn vr
 
 * reference diode, its drain is the tail bias vbn
 xdiode iref iref vss vss sky130_fd_pr__nfet_01v8 w=13.5 l=2 ad=3.92 as=3.92 pd=27.58 ps=27.58 nf=1
@@ -15,18 +15,6 @@ xpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 
 * follower bias, 10 uA out of ibn
 xibn ibn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58 nf=1
-
-* latch references, 7.5 uA into each, against the 13 to 15 uA that the latch halves of the
-* followers share. At ff_hot the losing followers leak about 0.9 uA each, so the winner keeps
-* less of it there.
-xir0 ir0 iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-xir1 ir1 iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-xir2 ir2 iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-xir3 ir3 iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-xir4 ir4 iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-xir5 ir5 iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-xir6 ir6 iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-xir7 ir7 iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 
 * reference path load, matched to the extractor loads
 xrload xr xr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
