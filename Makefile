@@ -48,7 +48,7 @@ layout-plot: layout
 
 # Run each block's shortest benches at the crossings that the locked corners leave out
 crossings: rtl layout
-	signoff sim $(CROSSINGS) loop function startup rivals hold --corner ff_hot_1v62,ss_cold_low_rc,ff_hot_high_rc \
+	signoff sim $(CROSSINGS) loop function startup rivals hold headroom --corner ff_hot_1v62,ss_cold_low_rc,ff_hot_high_rc \
 		-j $(JOBS) --out build/crossings
 
 # Run the tests, then the whole sign-off of both configurations, then list what is still open
