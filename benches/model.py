@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from mismatch import ROOT, MeasurementError, first_crossing, interpolate, setting, simulate
 from rivals_mismatch import (CLOCK_DELAY, CONVERSION, FIRST_TICK, INPUT_DELAY, INPUT_EDGE,
                              READ_TICK, RELEASE, STEP, TICK)
@@ -30,13 +32,17 @@ LEAD_IN = (1.0, 20e-3, 3)
 WINDOW = 7 * TICK
 UNDECIDED_MARGIN = 1.1
 
-# Steps of out at least this large, after a decision early enough for out to settle, set the
-# slew rate and the settling time constant
+# Time step of the model's race, as in saawta_model.sv
+MODEL_STEP = 0.05
+
+# Steps of out at least this large that come within 1 % of their end by the check set the slew
+# rate and the settling time constant. The copy offset is read where out moves less than 0.2 mV in
+# the last 2 ns before the check.
 COPY_STEP_MIN = 0.15
-COPY_DECISION_MAX = 15.0
 COPY_CHECK_TICK = READ_TICK
 COPY_SLEWING = (0.8, 0.4)
 COPY_SETTLED = (0.1, 0.01)
+COPY_STILL = (2.0, 0.2e-3)
 
 FAILED_TIME = 1000.0
 
@@ -45,6 +51,26 @@ LOG_ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep
                         r"could not find a valid modelname", re.I)
 MODEL_LINE = re.compile(r"^conversion (\d+) code (\d+) valid ([01]) decision_ns (\S+)$")
 PARAMETER_LINE = re.compile(r"^\s*localparam real (\w+) = (\S+);")
+
+
+# latch probes
+
+def follower_name(channel):
+    """Drain current of a latch's copy of its follower current."""
+    return f"@m.xdut.xlatch{channel}.xfc.msky130_fd_pr__nfet_01v8_lvt[id]"
+
+
+def floor_name(channel):
+    """Drain current of a latch's floor."""
+    return f"@m.xdut.xlatch{channel}.xfloor.msky130_fd_pr__pfet_01v8[id]"
+
+
+def detector_name(channel):
+    return f"xdut.xlatch{channel}.s"
+
+
+def enable_name(channel):
+    return f"xdut.xlatch{channel}.en"
 
 
 # stimulus
@@ -135,7 +161,9 @@ def deck(header, netlist, control, conversions, data):
               "+ win0 win1 win2 win3 win4 win5 win6 win7 saawta", "cload out 0 1p", ""]
 
     saves = ["v(vdd)", "v(xdut.az_n)", "v(boost)", "v(valid)", "v(code_q0)", "v(code_q1)", "v(code_q2)",
-             "v(valid_q)", "v(out)"] + [f"v(in{k})" for k in range(8)] + ["i(vdd)"]
+             "v(valid_q)", "v(out)"] + [f"v(in{k})" for k in range(8)] + ["i(vdd)", "v(xdut.rst)"]
+    for k in range(8):
+        saves += [f"v({detector_name(k)})", f"v({enable_name(k)})", follower_name(k), floor_name(k)]
     lines += [".control", "set num_threads=1", "save " + " ".join(saves),
               f"tran {STEP:g}n {stop_time(conversions):g}n",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {data} " + " ".join(saves),
@@ -154,15 +182,24 @@ def registered_code(time, data, at):
     return bits[0] + 2 * bits[1] + 4 * bits[2]
 
 
-def decision_time(time, data, start):
-    """ns from az opening at the array to the first rise of valid in one conversion."""
-    supply = column(data, "vdd")
-    half = [level - interpolate(time, supply, start) / 2 for level in column(data, "xdut.az_n")]
-    opening = first_crossing(time, half, start + 6.5 * TICK, start + 8 * TICK, falling=True)
+def edge(time, data, name, start, stop, falling):
+    """First crossing of a trace through half the supply in [start, stop], or None."""
+    half = interpolate(time, column(data, "vdd"), start) / 2
+    return first_crossing(time, [level - half for level in column(data, name)], start, stop, falling)
+
+
+def az_opening(time, data, start):
+    """Time (ns) at which az opens at the array in the conversion that starts at start."""
+    opening = edge(time, data, "xdut.az_n", start + 6.5 * TICK, start + 8 * TICK, falling=True)
     if opening is None:
         raise MeasurementError(f"az does not open in the conversion at {start:g} ns")
-    valid = [level - interpolate(time, supply, start) / 2 for level in column(data, "valid")]
-    rise = first_crossing(time, valid, opening, start + 15 * TICK, falling=False)
+    return opening
+
+
+def decision_time(time, data, start):
+    """ns from az opening at the array to the first rise of valid in one conversion."""
+    opening = az_opening(time, data, start)
+    rise = edge(time, data, "valid", opening, start + 15 * TICK, falling=False)
     if rise is None:
         return None
     return rise - opening
@@ -190,6 +227,96 @@ def judged(conversions, outcome):
     return times
 
 
+def integral(time, values, start, stop):
+    """Trapezoidal integral of a trace over [start, stop] in its unit times ns, ends interpolated."""
+    time, values = np.asarray(time), np.asarray(values)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"cannot integrate from {start:g} to {stop:g} ns over {time[0]:g} to {time[-1]:g} ns")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    levels = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.sum((levels[1:] + levels[:-1]) / 2 * np.diff(points)))
+
+
+def runner_up(conversion):
+    """The highest input other than the winner's."""
+    levels, winner = conversion["levels"], conversion["winner"]
+    return max((k for k in range(8) if k != winner), key=lambda k: levels[k])
+
+
+def race_points(data, conversions, decisions):
+    """What the latches show in each decided conversion, from the release to the winner's detector.
+
+    Each point holds the winner's level (V), the race time (ns) from the release at the latch to the
+    winner's detector crossing, the decision time (ns), the winner's follower current integrated
+    over the race (fC), the winner's floor current at its crossing (A), the lockout (ns) from that
+    crossing to the runner-up's set enable falling, and the mean of all eight follower currents
+    over the race (A).
+    """
+    time = [value * 1e9 for value in data[next(iter(data))]]
+    total = np.sum([column(data, follower_name(k)) for k in range(8)], axis=0)
+    points = []
+    for conversion in filter(lambda conversion: conversion["measured"], conversions):
+        taken = decisions[conversion["index"]]
+        if taken is None:
+            continue
+        start, winner = conversion["start"], conversion["winner"]
+        if taken >= FAILED_TIME:
+            raise MeasurementError(f"conversion {conversion['index']} picked a wrong channel")
+        opening = az_opening(time, data, start)
+        release = edge(time, data, "xdut.rst", opening, opening + 3 * TICK, falling=True)
+        if release is None:
+            raise MeasurementError(f"the latches are not released in conversion {conversion['index']}")
+        detector = edge(time, data, detector_name(winner), release, opening + taken, falling=False)
+        if detector is None:
+            raise MeasurementError(f"the winner's detector does not trip before valid in conversion "
+                                   f"{conversion['index']}")
+        blocked = edge(time, data, enable_name(runner_up(conversion)), release, start + 15 * TICK, falling=True)
+        if blocked is None or blocked < detector:
+            raise MeasurementError(f"the runner-up is not locked out after the winner's crossing in "
+                                   f"conversion {conversion['index']}")
+        points.append({
+            "index": conversion["index"], "level": conversion["winner_level"], "race_ns": detector - release,
+            "decision_ns": taken,
+            "winner_charge_fc": integral(time, column(data, follower_name(winner)), release, detector) * 1e6,
+            "floor_a": interpolate(time, column(data, floor_name(winner)), detector),
+            "lockout_ns": blocked - detector,
+            "follower_a": integral(time, total, release, detector) / (detector - release)})
+    return points
+
+
+def latch_parameters(points):
+    """Floor current, trip charge, latch and lockout delays, and the total follower current at 0.8 and 1.2 V.
+
+    The trip charge is the winner's follower current less the mean floor, integrated from the release
+    to its detector crossing. The latch delay is the decision time less the release at two ticks and
+    less the race. The total follower current is a straight line over the winner's level.
+    """
+    if not points:
+        raise MeasurementError("no conversion decided, so the latch cannot be measured")
+    floor = sum(point["floor_a"] for point in points) / len(points)
+    if not floor > 0:
+        raise MeasurementError(f"the floor current of {floor:g} A is not positive")
+    charges = [point["winner_charge_fc"] - floor * point["race_ns"] * 1e6 for point in points]
+    trip = sum(charges) / len(charges)
+    if not trip > 0:
+        raise MeasurementError(f"the trip charge of {trip:g} fC is not positive")
+    latch = sum(point["decision_ns"] - LATCH_RELEASE - point["race_ns"] for point in points) / len(points)
+    if not latch > 0:
+        raise MeasurementError(f"the latch delay of {latch:g} ns is not positive")
+    lockout = sum(point["lockout_ns"] for point in points) / len(points)
+    levels = [point["level"] for point in points]
+    if max(levels) - min(levels) < 0.1:
+        raise MeasurementError("the decided conversions span too few input levels to place the follower current")
+    slope, offset = np.polyfit(levels, [point["follower_a"] for point in points], 1)
+    currents = {"follower_current_0v8_a": float(offset + slope * LOW),
+                "follower_current_1v2_a": float(offset + slope * HIGH)}
+    if not min(currents.values()) > floor:
+        raise MeasurementError("the follower current does not exceed the floor")
+    return {**currents, "floor_current_a": floor, "trip_charge_fc": trip, "latch_delay_ns": latch,
+            "lockout_delay_ns": lockout}
+
+
 def copy_settling(time, out, level, start, stop):
     """Slew rate (V/ns) and time constant (ns) of out moving from its held value to level."""
     held = interpolate(time, out, start)
@@ -209,8 +336,14 @@ def copy_settling(time, out, level, start, stop):
     return slew, constant
 
 
+def settled(time, out, at):
+    """True when out moves less than COPY_STILL allows over the last stretch before at."""
+    span, change = COPY_STILL
+    return abs(interpolate(time, out, at) - interpolate(time, out, at - span)) < change
+
+
 def transistor_copy(data, conversions, decisions):
-    """Copy offset (V), slew rate (V/ns) and time constant (ns) over the conversions decided early."""
+    """Copy offset (V), slew rate (V/ns) and time constant (ns) over the decided conversions whose out settled."""
     time = [value * 1e9 for value in data[next(iter(data))]]
     out = column(data, "out")
     offsets, slews, constants = [], [], []
@@ -220,15 +353,19 @@ def transistor_copy(data, conversions, decisions):
         check = start + COPY_CHECK_TICK * TICK
         level = interpolate(time, column(data, f"in{winner}"), check)
         taken = decisions.get(conversion["index"])
-        if not conversion["measured"] or taken is None or taken > COPY_DECISION_MAX:
+        if not conversion["measured"] or taken is None or taken >= FAILED_TIME:
             previous = None
             continue
-        offsets.append(interpolate(time, out, check) - level)
-        if previous is not None and abs(level - previous) >= COPY_STEP_MIN:
+        if settled(time, out, check):
+            offsets.append(interpolate(time, out, check) - level)
+        step = level - previous if previous is not None else 0.0
+        if abs(step) >= COPY_STEP_MIN and abs(level - interpolate(time, out, check)) <= COPY_SETTLED[1] * abs(step):
             slew, constant = copy_settling(time, out, level, start + 7 * TICK + taken, check)
             slews.append(slew)
             constants.append(constant)
         previous = level
+    if not offsets:
+        raise MeasurementError("out settled in no decided conversion")
     if not slews:
         raise MeasurementError("no copy step large enough to time")
     return {"copy_offset_v": sum(offsets) / len(offsets), "copy_slew_rate_v_per_ns": sum(slews) / len(slews),
@@ -258,32 +395,68 @@ def transistor_supply(data, conversions):
             "supply_current_compare_a": sums[False] / spans[False]}
 
 
-# race fit
+# race
 
-RACE_NAMES = ["race_delay_0v8_ns", "race_delay_1v2_ns", "race_charge_0v8_ns", "race_charge_1v2_ns",
-              "trip_share", "share_voltage_v", "latch_delay_ns"]
+FITTED = ["share_voltage_v", "settling_time_constant_ns"]
 
-
-def winner_share(levels, winner, share_voltage):
-    """Share of the extractor current that the winner carries, each rival taking exp(-lead/share_voltage)."""
-    return 1 / (1 + sum(math.exp(-(levels[winner] - level) / share_voltage)
-                        for k, level in enumerate(levels) if k != winner))
+# Within the window the decision times fix mostly the product of the share voltage and the
+# settling time constant, and a longer time constant with a smaller share voltage fits nearly as
+# well. The fit therefore holds the time constant within the window (V, ns).
+SHARE_VOLTAGES = (1e-3, 30e-3)
+SETTLING_TIMES = (1.0, WINDOW)
 
 
 def between_levels(level, at_low, at_high):
     return at_low + (at_high - at_low) * (level - LOW) / (HIGH - LOW)
 
 
-def race_time(parameters, levels, winner, window=WINDOW):
-    """Decision time (ns) that the model's equations give for constant inputs, None without a decision."""
-    level = levels[winner]
-    share = winner_share(levels, winner, parameters["share_voltage_v"])
-    if share <= parameters["trip_share"]:
-        return None
-    delay = between_levels(level, parameters["race_delay_0v8_ns"], parameters["race_delay_1v2_ns"])
-    charge = between_levels(level, parameters["race_charge_0v8_ns"], parameters["race_charge_1v2_ns"])
-    taken = max(LATCH_RELEASE, delay + charge / (share - parameters["trip_share"])) + parameters["latch_delay_ns"]
-    return taken if taken < window else None
+def race(parameters, cases, horizon=WINDOW):
+    """(code or None, decision ns or None) that the model's equations give for inputs held from az opening.
+
+    Each case is eight input levels (V). The extractor sees each input settle from a common level
+    with the settling time constant, and shares the follower current among the eight channels in
+    proportion to exp(seen input / share voltage). From the release, two ticks after az opens,
+    each latch integrates its share less the floor, never below zero. The first channel to reach
+    the trip charge, and any other that reaches it within the lockout delay, sets the latch delay
+    after its crossing, if that comes before the horizon. Only a single set latch is a decision.
+    """
+    levels = np.asarray(cases, dtype=float).reshape(-1, 8)
+    steps = int(math.ceil((horizon - LATCH_RELEASE) / MODEL_STEP - 1e-9))
+    times = LATCH_RELEASE + MODEL_STEP * np.arange(1, steps + 1)
+
+    # Shares of the follower current at each step
+    settling = 1 - np.exp(-times / parameters["settling_time_constant_ns"])
+    seen = levels[None, :, :] * settling[:, None, None] / parameters["share_voltage_v"]
+    shares = np.exp(seen - seen.max(axis=2, keepdims=True))
+    shares /= shares.sum(axis=2, keepdims=True)
+    total = between_levels(levels.max(axis=1), parameters["follower_current_0v8_a"],
+                           parameters["follower_current_1v2_a"])
+
+    # Charge of each latch in fC, held at zero while the floor wins
+    net = (shares * total[None, :, None] - parameters["floor_current_a"]) * MODEL_STEP * 1e6
+    summed = np.cumsum(net, axis=0)
+    charge = summed - np.minimum(0.0, np.minimum.accumulate(summed, axis=0))
+
+    # Crossings of the trip charge, interpolated within the step
+    trip = parameters["trip_charge_fc"]
+    reached = charge >= trip
+    index = reached.argmax(axis=0)
+    after = np.take_along_axis(charge, index[None], axis=0)[0]
+    before = np.where(index > 0, np.take_along_axis(charge, np.maximum(index - 1, 0)[None], axis=0)[0], 0.0)
+    crossing = times[index] - MODEL_STEP * (after - trip) / np.maximum(after - before, 1e-30)
+    crossing = np.where(reached.any(axis=0), crossing, math.inf)
+
+    # Latches set by the first crossing and by those within its lockout
+    first = crossing.min(axis=1)
+    setting = (crossing <= first[:, None] + parameters["lockout_delay_ns"]) \
+        & (crossing + parameters["latch_delay_ns"] < horizon)
+    results = []
+    for case, row in enumerate(setting):
+        if row.sum() == 1:
+            results.append((int(row.argmax()), float(first[case] + parameters["latch_delay_ns"])))
+        else:
+            results.append((None, None))
+    return results
 
 
 def point_difference(reference, compared):
@@ -312,60 +485,64 @@ def worst(values):
 
 
 def fit_error(parameters, cases):
-    """Largest relative error of the equations over (levels, winner, ns) cases, above 1 for a missed outcome."""
+    """Largest relative error of the equations over (levels, winner, ns) cases, at least 1 for a missed outcome.
+
+    A case without a decision (ns None) must decide nothing before a tenth beyond the window.
+    """
     errors = []
-    for levels, winner, taken in cases:
-        late = race_time(parameters, levels, winner, math.inf)
+    outcomes = race(parameters, [levels for levels, _, _ in cases], UNDECIDED_MARGIN * WINDOW)
+    for (levels, winner, taken), (code, late) in zip(cases, outcomes):
         if taken is None:
-            errors.append(0.0 if late is None or late > UNDECIDED_MARGIN * WINDOW
-                          else 1.0 + UNDECIDED_MARGIN - late / WINDOW)
-        elif late is None:
-            errors.append(1.0 + parameters["trip_share"] - winner_share(levels, winner, parameters["share_voltage_v"]))
+            errors.append(0.0 if code is None else 1.0 + (UNDECIDED_MARGIN * WINDOW - late) / WINDOW)
+        elif code != winner:
+            errors.append(2.0)
         elif late >= WINDOW:
-            errors.append(1.0 + late / WINDOW)
+            errors.append(1.0 + (late - WINDOW) / WINDOW)
         else:
             errors.append(abs(late - taken) / taken)
     return max(errors)
 
 
-def fit_race(cases):
-    """Race, trip and latch parameters that minimise the largest relative error over (levels, winner, ns) cases.
+def fit_race(cases, measured):
+    """Share voltage and settling time constant that minimise the largest relative error over (levels, winner, ns) cases.
 
-    A case without a decision (ns None) must stay without one in the model.
+    The latch's own parameters come measured. A case without a decision (ns None) must stay
+    without one in the model.
     """
     decided = [case for case in cases if case[2] is not None]
-    if len(decided) <= len(RACE_NAMES):
-        raise MeasurementError(f"{len(decided)} decided points cannot fit {len(RACE_NAMES)} parameters")
+    if len(decided) <= len(FITTED):
+        raise MeasurementError(f"{len(decided)} decided points cannot fit {len(FITTED)} parameters")
     for levels, winner, taken in decided:
         if not (0 < taken < FAILED_TIME and math.isfinite(taken)):
             raise MeasurementError(f"cannot fit a failed point (winner {winner} at {levels[winner]:g} V)")
 
-    def cost(vector):
-        delays, charges, trip, voltage, latch = vector[0:2], vector[2:4], vector[4], vector[5], vector[6]
-        if min(delays) < 0 or min(charges) <= 0 or not 0 < trip < 1 or voltage <= 0 or latch < 0:
-            return 1e9
-        return fit_error(dict(zip(RACE_NAMES, vector)), cases)
+    def parameters(vector):
+        return dict(measured, share_voltage_v=math.exp(vector[0]), settling_time_constant_ns=math.exp(vector[1]))
 
-    # Start from a few trip shares and share voltages, because the error has local minima
-    scales = [3.0, 3.0, 0.5, 0.5, 0.1, 1e-3, 0.3]
+    def cost(vector):
+        voltage, constant = parameters(vector)["share_voltage_v"], parameters(vector)["settling_time_constant_ns"]
+        if not (SHARE_VOLTAGES[0] <= voltage <= SHARE_VOLTAGES[1] and SETTLING_TIMES[0] <= constant <= SETTLING_TIMES[1]):
+            return 1e9
+        return fit_error(parameters(vector), cases)
+
+    # Start from the best points of a coarse grid, because the error has flat stretches
+    grid = [[math.log(voltage), math.log(constant)] for voltage in np.geomspace(*SHARE_VOLTAGES, 8)
+            for constant in np.geomspace(*SETTLING_TIMES, 9)]
+    starts = sorted(grid, key=cost)[:3]
     best, best_cost = None, math.inf
-    for voltage in (2e-3, 4e-3, 8e-3):
-        for trip in (0.2, 0.5, 0.8):
-            found = nelder_mead(cost, [TICK, TICK, 1.0, 1.0, trip, voltage, 0.5], scales)
-            for _ in range(4):
-                found = nelder_mead(cost, found, [scale / 3 for scale in scales])
-            if cost(found) < best_cost:
-                best, best_cost = found, cost(found)
+    for start in starts:
+        found = nelder_mead(cost, start, [0.3, 0.3], 300)
+        if cost(found) < best_cost:
+            best, best_cost = found, cost(found)
 
     # Restart from the best until a restart gains nothing, because the largest error has corners
     for _ in range(8):
-        found = nelder_mead(cost, best, scales)
-        for _ in range(3):
-            found = nelder_mead(cost, found, [scale / 3 for scale in scales])
+        found = nelder_mead(cost, best, [0.1, 0.1], 300)
         if cost(found) >= best_cost - 1e-6:
             break
         best, best_cost = found, cost(found)
-    return dict(zip(RACE_NAMES, best))
+    fitted = parameters(best)
+    return {name: fitted[name] for name in FITTED}
 
 
 def nelder_mead(cost, start, scales, iterations=3000):
@@ -554,12 +731,13 @@ def main():
     if wrong:
         raise MeasurementError(f"the transistors picked a wrong channel in conversion {wrong[0]}")
 
-    # Fit the parameters
-    print("model: fitting", flush=True)
+    # Measure the latches, then fit what the extractor does to the decision times
     parameters = {"residual_offset_sigma_v": RESIDUAL_OFFSET_SIGMA_V}
+    parameters.update(latch_parameters(race_points(traces, conversions, transistor)))
+    print("model: fitting", flush=True)
     cases = [(conversion["levels"], conversion["winner"], transistor[conversion["index"]])
              for conversion in conversions if conversion["measured"]]
-    parameters.update(fit_race(cases))
+    parameters.update(fit_race(cases, parameters))
     parameters.update(transistor_copy(traces, conversions, transistor))
     parameters.update(transistor_supply(traces, conversions))
     name = f"saawta_params_{corner}.svh"

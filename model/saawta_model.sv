@@ -23,12 +23,16 @@ module saawta_analog (
 
     `include `SAAWTA_PARAMS
 
-    // Time step while the race, a latch or the copy moves; the model waits for events otherwise
+    // Time step while the race or the copy moves; the model waits for events otherwise
     localparam real step_ns = 0.05;
 
     real residual_offset_v [0:7];
     real input_v [0:7];
     real effective_v [0:7];
+    real seen_v [0:7];
+    real share [0:7];
+    real charge_fc [0:7];
+    real crossed_ns [0:7];
 
     integer seed = 1;
     real offset_scale = 1.0;
@@ -36,35 +40,28 @@ module saawta_analog (
     event inputs_changed;
     logic inputs_moved;
     logic quiet;
+    realtime last_ns;
     real elapsed_ns;
-    realtime az_opened_ns;
+    real wait_ns;
 
+    logic settling;
+    logic racing;
     integer leader;
-    integer previous_leader;
-    real leader_v;
-    real leader_share;
-    real rival_sum;
-    real compare_time_ns;
-    real race_time_ns;
-    real race_integral_ns;
-    logic race_resolved;
-    real latch_time_ns;
+    real follower_current_a;
+    real seen_top_v;
+    real share_sum;
+    real previous_charge_fc;
+    real first_crossing_ns;
+    real set_ns;
+    logic pending;
 
     integer selected;
     real copy_target_v;
     real copy_change_v;
     real copy_limit_v;
 
-    function automatic real interpolate_level(input real level_v, input real at_0v8, input real at_1v2);
+    function automatic real between_levels(input real level_v, input real at_0v8, input real at_1v2);
         return at_0v8 + (at_1v2 - at_0v8) * (level_v - 0.8) / 0.4;
-    endfunction
-
-    function automatic real race_delay(input real level_v);
-        return interpolate_level(level_v, race_delay_0v8_ns, race_delay_1v2_ns);
-    endfunction
-
-    function automatic real race_charge(input real level_v);
-        return interpolate_level(level_v, race_charge_0v8_ns, race_charge_1v2_ns);
     endfunction
 
     // Draw the residual offsets after auto-zero
@@ -85,8 +82,6 @@ module saawta_analog (
         -> inputs_changed;
     end
 
-    always @(negedge az) az_opened_ns = $realtime;
-
     // Supply current, boosted tails in the sample phase
     always @* supply_current = boost ? supply_current_sample_a : supply_current_compare_a;
 
@@ -95,21 +90,58 @@ module saawta_analog (
         out = 0.0;
         inputs_moved = 1'b1;
         quiet = 1'b0;
-        az_opened_ns = 0;
-        leader = 0;
-        previous_leader = -1;
-        race_integral_ns = 0.0;
-        race_resolved = 1'b0;
-        latch_time_ns = 0.0;
+        wait_ns = step_ns;
+        last_ns = 0.0;
+        settling = 1'b0;
+        racing = 1'b0;
+        first_crossing_ns = -1.0;
+        for (int k = 0; k < 8; k++) begin
+            seen_v[k] = 0.0;
+            charge_fc[k] = 0.0;
+            crossed_ns[k] = -1.0;
+        end
 
         forever begin
-            // Step while something moves, else wait; nothing accumulates across a wait
-            if (quiet) begin
+            // Step while something moves, else wait
+            if (quiet)
                 @(az or latch_rst or freeze or inputs_changed);
-                elapsed_ns = 0.0;
-            end else begin
-                #(step_ns);
-                elapsed_ns = step_ns;
+            else
+                #(wait_ns);
+            elapsed_ns = $realtime - last_ns;
+            last_ns = $realtime;
+
+            // Settle the inputs that the extractor sees, from a common level once az opens
+            for (int k = 0; k < 8; k++)
+                seen_v[k] = settling ? effective_v[k] + (seen_v[k] - effective_v[k])
+                                       * $exp(-elapsed_ns / settling_time_constant_ns)
+                                     : 0.0;
+
+            // Share the follower current by the seen inputs
+            seen_top_v = seen_v[0];
+            for (int k = 1; k < 8; k++)
+                if (seen_v[k] > seen_top_v)
+                    seen_top_v = seen_v[k];
+            share_sum = 0.0;
+            for (int k = 0; k < 8; k++) begin
+                share[k] = $exp((seen_v[k] - seen_top_v) / share_voltage_v);
+                share_sum += share[k];
+            end
+
+            // Race: each latch integrates its follower current less the floor, never below zero
+            if (racing) begin
+                for (int k = 0; k < 8; k++) begin
+                    previous_charge_fc = charge_fc[k];
+                    charge_fc[k] += (follower_current_a * share[k] / share_sum - floor_current_a)
+                                    * elapsed_ns * 1e6;
+                    if (charge_fc[k] < 0.0)
+                        charge_fc[k] = 0.0;
+                    if (crossed_ns[k] < 0.0 && charge_fc[k] >= trip_charge_fc) begin
+                        crossed_ns[k] = $realtime - elapsed_ns * (charge_fc[k] - trip_charge_fc)
+                                        / (charge_fc[k] - previous_charge_fc);
+                        if (first_crossing_ns < 0.0 || crossed_ns[k] < first_crossing_ns)
+                            first_crossing_ns = crossed_ns[k];
+                    end
+                end
             end
 
             // Rank the inputs with their residual offsets
@@ -117,52 +149,42 @@ module saawta_analog (
                 inputs_moved = 1'b0;
                 input_v[0] = in0; input_v[1] = in1; input_v[2] = in2; input_v[3] = in3;
                 input_v[4] = in4; input_v[5] = in5; input_v[6] = in6; input_v[7] = in7;
-                for (int k = 0; k < 8; k++)
-                    effective_v[k] = input_v[k] + residual_offset_v[k];
                 leader = 0;
-                for (int k = 1; k < 8; k++)
+                for (int k = 0; k < 8; k++) begin
+                    effective_v[k] = input_v[k] + residual_offset_v[k];
                     if (effective_v[k] > effective_v[leader])
                         leader = k;
-                leader_v = input_v[leader];
-
-                // Share of the extractor current that the leader carries
-                rival_sum = 0.0;
-                for (int k = 0; k < 8; k++)
-                    if (k != leader)
-                        rival_sum += $exp(-(effective_v[leader] - effective_v[k]) / share_voltage_v);
-                leader_share = 1.0 / (1.0 + rival_sum);
-            end
-
-            // Race: once the gate step has settled, the leader wins when its share beyond the
-            // trip share, integrated over time, reaches the race charge. A new leader starts again.
-            if (az) begin
-                race_integral_ns = 0.0;
-                race_resolved = 1'b0;
-            end else begin
-                if (leader != previous_leader) begin
-                    race_integral_ns = 0.0;
-                    race_resolved = 1'b0;
                 end
-                compare_time_ns = $realtime - az_opened_ns;
-                race_time_ns = compare_time_ns - race_delay(leader_v);
-                if (race_time_ns > 0 && leader_share > trip_share)
-                    race_integral_ns += (leader_share - trip_share)
-                                        * (race_time_ns < elapsed_ns ? race_time_ns : elapsed_ns);
-                race_resolved = race_integral_ns >= race_charge(leader_v);
+                follower_current_a = between_levels(input_v[leader], follower_current_0v8_a,
+                                                    follower_current_1v2_a);
             end
-            previous_leader = leader;
 
-            // Latches: the leader's latch sets a latch delay after its release and the race
+            // Latches: the first to cross, and any other within its lockout, set a latch delay
+            // after their crossing; freeze blocks every set and latch_rst clears all
+            pending = 1'b0;
+            set_ns = 0.0;
             if (latch_rst) begin
                 win = 8'd0;
-                latch_time_ns = 0.0;
-            end else if (!freeze && win == 8'd0 && race_resolved) begin
-                latch_time_ns += elapsed_ns;
-                if (latch_time_ns >= latch_delay_ns - 1e-6)
-                    win[leader] = 1'b1;
-            end else begin
-                latch_time_ns = 0.0;
+                first_crossing_ns = -1.0;
+                for (int k = 0; k < 8; k++) begin
+                    charge_fc[k] = 0.0;
+                    crossed_ns[k] = -1.0;
+                end
+            end else if (!freeze && first_crossing_ns >= 0.0) begin
+                for (int k = 0; k < 8; k++)
+                    if (!win[k] && crossed_ns[k] >= 0.0
+                        && crossed_ns[k] <= first_crossing_ns + lockout_delay_ns) begin
+                        if ($realtime >= crossed_ns[k] + latch_delay_ns - 1e-6)
+                            win[k] = 1'b1;
+                        else if (!pending || crossed_ns[k] + latch_delay_ns < set_ns) begin
+                            pending = 1'b1;
+                            set_ns = crossed_ns[k] + latch_delay_ns;
+                        end
+                    end
             end
+            settling = !az;
+            racing = !latch_rst && !freeze
+                     && (first_crossing_ns < 0.0 || $realtime <= first_crossing_ns + lockout_delay_ns || pending);
 
             // Copy: the selected input reaches out with slewing and first-order settling
             selected = -1;
@@ -181,12 +203,12 @@ module saawta_analog (
                 out = out + copy_change_v;
             end
 
-            // Nothing moves while the latches are cleared in the sample phase, after a latch has
-            // set and out has settled, below the trip share, or while a resolved race waits
-            // for the latch release
-            quiet = (copy_target_v - out < 1e-6 && out - copy_target_v < 1e-6)
-                    && (az || freeze || win != 8'd0 || (!az && leader_share <= trip_share)
-                        || (race_resolved && latch_rst));
+            // Step to the next set exactly; wait while nothing races and out has settled.
+            // The seen inputs settle in closed form, so the wait needs no steps.
+            wait_ns = step_ns;
+            if (pending && set_ns - $realtime < wait_ns)
+                wait_ns = set_ns - $realtime > 1e-3 ? set_ns - $realtime : 1e-3;
+            quiet = !racing && copy_target_v - out < 1e-6 && out - copy_target_v < 1e-6;
         end
     end
 

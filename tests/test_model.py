@@ -98,6 +98,12 @@ def test_copy_settling_fails_when_out_stops_short():
         model.copy_settling(nanoseconds(data), data["out"], 1.3, 79.0, 200.0)
 
 
+def test_settled_copy_is_still_only_at_its_end():
+    data = read_wrdata(CASES / "copy.data")
+    assert model.settled(nanoseconds(data), data["out"], 199.0)
+    assert not model.settled(nanoseconds(data), data["out"], 90.0)
+
+
 def test_copy_step_too_small_fails():
     data = read_wrdata(CASES / "copy.data")
     with pytest.raises(MeasurementError, match="too small"):
@@ -111,6 +117,80 @@ def test_supply_current_by_phase_and_sign():
     assert currents["supply_current_compare_a"] == pytest.approx(300e-6, rel=0.01)
 
 
+def latch_conversion():
+    levels = [0.9, 0.9, 0.9, 0.99, 0.9, 1.0, 0.9, 0.9]
+    return [{"index": 0, "start": model.FIRST_TICK, "winner": 5, "measured": True, "levels": levels,
+             "winner_level": 1.0}]
+
+
+def latch_point(data=None):
+    data = data or read_wrdata(CASES / "latch.data")
+    conversion = latch_conversion()
+    (point,) = model.race_points(data, conversion, model.transistor_decisions(data, conversion))
+    return point
+
+
+def test_race_runs_from_the_release_to_the_winners_detector():
+    point = latch_point()
+    assert point["race_ns"] == pytest.approx(8.0, abs=1e-3)
+    assert point["decision_ns"] == pytest.approx(21.0, abs=1e-3)
+
+
+def test_winner_charge_integrates_its_follower_current():
+    assert latch_point()["winner_charge_fc"] == pytest.approx(48.0, rel=1e-3)
+
+
+def test_floor_lockout_and_total_follower_current():
+    point = latch_point()
+    assert point["floor_a"] == pytest.approx(1e-6, rel=1e-3)
+    assert point["lockout_ns"] == pytest.approx(0.7, abs=1e-3)
+    assert point["follower_a"] == pytest.approx(13e-6, rel=1e-3)
+
+
+def test_detector_that_never_trips_fails():
+    data = read_wrdata(CASES / "latch.data")
+    data["xdut.xlatch5.s"] = [0.0] * len(data["time"])
+    with pytest.raises(MeasurementError, match="detector does not trip"):
+        latch_point(data)
+
+
+def test_missing_floor_trace_fails():
+    data = read_wrdata(CASES / "latch.data")
+    del data[model.floor_name(5)]
+    with pytest.raises(MeasurementError, match="no trace"):
+        latch_point(data)
+
+
+def points(**changes):
+    base = {"race_ns": 8.0, "decision_ns": 21.0, "winner_charge_fc": 48.0, "floor_a": 1e-6, "lockout_ns": 0.7}
+    return [dict(base, level=0.8, follower_a=16e-6, **changes), dict(base, level=1.2, follower_a=18e-6, **changes)]
+
+
+def test_latch_parameters_from_known_points():
+    found = model.latch_parameters(points())
+    assert found["floor_current_a"] == pytest.approx(1e-6)
+    assert found["trip_charge_fc"] == pytest.approx(40.0)
+    assert found["latch_delay_ns"] == pytest.approx(0.5)
+    assert found["lockout_delay_ns"] == pytest.approx(0.7)
+    assert found["follower_current_0v8_a"] == pytest.approx(16e-6)
+    assert found["follower_current_1v2_a"] == pytest.approx(18e-6)
+
+
+def test_negative_floor_fails():
+    with pytest.raises(MeasurementError, match="floor current .* is not positive"):
+        model.latch_parameters(points(floor_a=-1e-6))
+
+
+def test_latch_parameters_need_two_levels():
+    with pytest.raises(MeasurementError, match="too few input levels"):
+        model.latch_parameters([dict(point, level=1.0) for point in points()])
+
+
+def test_latch_parameters_need_a_decision():
+    with pytest.raises(MeasurementError, match="no conversion decided"):
+        model.latch_parameters([])
+
+
 def test_garbled_data_fails():
     with pytest.raises(MeasurementError, match="not a number"):
         read_wrdata(CASES / "decision_garbled.data")
@@ -118,53 +198,70 @@ def test_garbled_data_fails():
 
 # equations and fit
 
-def test_share_of_eight_equal_inputs_is_an_eighth():
-    assert model.winner_share([1.0] * 8, 3, 5e-3) == pytest.approx(1 / 8)
+def race_of(parameters, *cases):
+    return model.race(parameters, [model.levels(base, lead, winner, series) for base, lead, winner, series in cases])
 
 
-def test_share_counts_near_rivals_more():
-    near = model.winner_share(model.levels(model.HIGH, 9e-3, 0, "high"), 0, 5e-3)
-    single = model.winner_share(model.levels(model.HIGH, 9e-3, 0, "single"), 0, 5e-3)
-    assert near == pytest.approx(1 / (1 + 7 * math.exp(-1.8)))
-    assert single == pytest.approx(1 / (1 + math.exp(-1.8)), rel=1e-6)
+def test_clear_lead_crosses_with_the_whole_current():
+    (outcome,) = race_of(KNOWN, (model.HIGH, 200e-3, 2, "high"))
+    expected = model.LATCH_RELEASE + 60.0 / (18.0 - 3.0) + 0.5
+    assert outcome[0] == 2
+    assert outcome[1] == pytest.approx(expected, abs=0.01)
 
 
-def test_race_time_of_a_race_limited_point():
-    levels = model.levels(model.LOW, 12e-3, 2, "low")
-    share = 1 / (1 + 7 * math.exp(-12 / 5))
-    expected = 7.88 + 1.97 / (share - 0.3) + 0.5
-    assert model.race_time(KNOWN, levels, 2) == pytest.approx(expected, rel=1e-6)
+def test_follower_current_follows_the_winners_level():
+    (outcome,) = race_of(KNOWN, (model.LOW, 200e-3, 2, "low"))
+    expected = model.LATCH_RELEASE + 60.0 / (16.0 + 0.5 * 2.0 - 3.0) + 0.5
+    assert outcome[1] == pytest.approx(expected, abs=0.01)
 
 
-def test_race_time_waits_for_the_latch_release():
-    levels = model.levels(model.HIGH, 200e-3, 2, "high")
-    assert model.race_time(KNOWN, levels, 2) == pytest.approx(model.LATCH_RELEASE + 0.5)
+def test_close_lead_is_slower_than_a_clear_one():
+    close, clear = race_of(KNOWN, (model.LOW, 9e-3, 1, "low"), (model.LOW, 50e-3, 1, "low"))
+    assert close[0] == clear[0] == 1
+    assert close[1] > clear[1] + 5
 
 
-def test_race_time_below_the_trip_is_no_decision():
-    assert model.race_time(KNOWN, model.levels(model.LOW, 3e-3, 2, "low"), 2) is None
+def test_floor_above_the_current_decides_nothing():
+    starved = dict(KNOWN, floor_current_a=20e-6)
+    assert race_of(starved, (model.HIGH, 200e-3, 2, "high")) == [(None, None)]
+
+
+def test_tie_within_the_lockout_gives_no_code():
+    tie = (model.HIGH, 0.3e-3, 4, "single")
+    assert race_of(KNOWN, tie) == [(None, None)]
+    (outcome,) = race_of(dict(KNOWN, lockout_delay_ns=0.0), tie)
+    assert outcome[0] == 4
+
+
+def test_set_after_the_window_is_no_decision():
+    slow = dict(KNOWN, trip_charge_fc=600.0)
+    assert race_of(slow, (model.HIGH, 200e-3, 2, "high")) == [(None, None)]
 
 
 def known_cases():
     cases = []
-    for conversion in model.plan():
-        if conversion["measured"]:
-            taken = model.race_time(KNOWN, conversion["levels"], conversion["winner"])
-            cases.append((conversion["levels"], conversion["winner"], taken))
+    conversions = [conversion for conversion in model.plan() if conversion["measured"]]
+    outcomes = model.race(KNOWN, [conversion["levels"] for conversion in conversions])
+    for conversion, (code, taken) in zip(conversions, outcomes):
+        cases.append((conversion["levels"], conversion["winner"], taken))
     return cases
+
+
+def measured_part():
+    return {name: value for name, value in KNOWN.items() if name not in model.FITTED}
 
 
 def test_fit_recovers_known_equations():
     cases = known_cases()
     assert any(taken is None for _, _, taken in cases)
-    fitted = model.fit_race(cases)
-    assert model.fit_error(fitted, cases) < 0.01
+    fitted = model.fit_race(cases, measured_part())
+    assert model.fit_error(dict(measured_part(), **fitted), cases) < 0.01
 
 
 def test_fit_with_too_few_decisions_fails():
     cases = [(levels, winner, None) for levels, winner, _ in known_cases()]
     with pytest.raises(MeasurementError, match="cannot fit"):
-        model.fit_race(cases)
+        model.fit_race(cases, measured_part())
 
 
 def test_fit_of_a_failed_point_fails():
@@ -172,7 +269,15 @@ def test_fit_of_a_failed_point_fails():
     levels, winner, _ = cases[-1]
     cases[-1] = (levels, winner, model.FAILED_TIME)
     with pytest.raises(MeasurementError, match="failed point"):
-        model.fit_race(cases)
+        model.fit_race(cases, measured_part())
+
+
+def test_fit_error_of_a_missed_decision_is_over_one():
+    cases = known_cases()
+    slow = dict(KNOWN, trip_charge_fc=600.0)
+    eager = dict(KNOWN, floor_current_a=0.0, trip_charge_fc=4.0)
+    assert model.fit_error(slow, cases) > 1.0
+    assert model.fit_error(eager, cases) > 1.0
 
 
 # comparison
@@ -239,8 +344,8 @@ def test_model_decisions_judge_the_code():
 
 def test_parameters_round_trip(tmp_path):
     path = tmp_path / "saawta_params_tt.svh"
-    model.parameter_file(path, "tt", {"latch_delay_ns": 0.25, "trip_share": 0.4}, "make it")
-    assert model.read_parameters(path) == {"latch_delay_ns": 0.25, "trip_share": 0.4}
+    model.parameter_file(path, "tt", {"latch_delay_ns": 0.25, "trip_charge_fc": 40.5}, "make it")
+    assert model.read_parameters(path) == {"latch_delay_ns": 0.25, "trip_charge_fc": 40.5}
 
 
 def test_garbled_parameter_fails():
@@ -255,7 +360,8 @@ def test_missing_parameter_file_fails(tmp_path):
 
 def test_model_follows_its_equations(tmp_path):
     cases = [(model.LOW, 12e-3, 2, "low"), (model.HIGH, 20e-3, 6, "high"), (model.LOW, 9e-3, 1, "low"),
-             (model.HIGH, 9e-3, 4, "single"), (model.LOW, 3e-3, 0, "low")]
+             (model.HIGH, 9e-3, 4, "single"), (model.LOW, 3e-3, 0, "low"), (model.HIGH, 200e-3, 5, "high"),
+             (model.HIGH, 0.3e-3, 3, "single")]
     plan = [model.lead_in()] + [{"levels": model.levels(base, lead, winner, series), "winner": winner,
                                  "lead": lead, "series": series, "measured": True}
                                 for base, lead, winner, series in cases]
@@ -263,13 +369,10 @@ def test_model_follows_its_equations(tmp_path):
     stimulus = tmp_path / "stimulus.txt"
     model.stimulus_file(stimulus, plan)
     results = model.run_model(tmp_path, CASES, "params_known.svh", stimulus, len(plan), 1, 0.0, "known")
-    simulated = model.model_decisions(results, plan)
-    for conversion in plan[1:]:
-        expected = model.race_time(KNOWN, conversion["levels"], conversion["winner"])
-        if expected is None:
-            assert simulated[conversion["index"]] is None
-        else:
-            assert simulated[conversion["index"]] == pytest.approx(expected, abs=0.05)
+    expected = model.race(KNOWN, [conversion["levels"] for conversion in plan[1:]])
+    assert [results[conversion["index"]] for conversion in plan[1:]] == [
+        (code, pytest.approx(taken, abs=0.01) if taken is not None else None) for code, taken in expected]
+    assert expected[-1] == (None, None)
 
 
 def test_model_rejects_a_garbled_stimulus(tmp_path):
@@ -305,11 +408,3 @@ def test_record_tally_counts_wrong_and_invalid():
     assert counts == {"right": 2, "wrong": 1, "invalid": 1}
     assert slowest == 16.5
     assert failed_lead == pytest.approx(0.010)
-
-
-def test_fit_error_of_a_missed_decision_is_over_one():
-    cases = known_cases()
-    slow = dict(KNOWN, race_delay_0v8_ns=900.0, race_delay_1v2_ns=900.0)
-    strict = dict(KNOWN, trip_share=0.99)
-    assert model.fit_error(slow, cases) > 1.0
-    assert model.fit_error(strict, cases) > 1.0
