@@ -41,6 +41,7 @@ module saawta_analog (
     logic inputs_moved;
     logic quiet;
     realtime last_ns;
+    realtime seen_ns;
     real elapsed_ns;
     real wait_ns;
 
@@ -92,6 +93,7 @@ module saawta_analog (
         quiet = 1'b0;
         wait_ns = step_ns;
         last_ns = 0.0;
+        seen_ns = 0.0;
         settling = 1'b0;
         racing = 1'b0;
         first_crossing_ns = -1.0;
@@ -110,21 +112,26 @@ module saawta_analog (
             elapsed_ns = $realtime - last_ns;
             last_ns = $realtime;
 
-            // Settle the inputs that the extractor sees, from a common level once az opens
-            for (int k = 0; k < 8; k++)
-                seen_v[k] = settling ? effective_v[k] + (seen_v[k] - effective_v[k])
-                                       * $exp(-elapsed_ns / settling_time_constant_ns)
-                                     : 0.0;
+            // Settle the inputs that the extractor sees, from a common level once az opens.
+            // They settle in closed form since their last update, so they are updated only
+            // where the race, an input or az needs them, which keeps the copy's steps short.
+            if (racing || inputs_moved || settling != !az) begin
+                for (int k = 0; k < 8; k++)
+                    seen_v[k] = settling ? effective_v[k] + (seen_v[k] - effective_v[k])
+                                           * $exp(-($realtime - seen_ns) / settling_time_constant_ns)
+                                         : 0.0;
+                seen_ns = $realtime;
 
-            // Share the follower current by the seen inputs
-            seen_top_v = seen_v[0];
-            for (int k = 1; k < 8; k++)
-                if (seen_v[k] > seen_top_v)
-                    seen_top_v = seen_v[k];
-            share_sum = 0.0;
-            for (int k = 0; k < 8; k++) begin
-                share[k] = $exp((seen_v[k] - seen_top_v) / share_voltage_v);
-                share_sum += share[k];
+                // Share the follower current by the seen inputs
+                seen_top_v = seen_v[0];
+                for (int k = 1; k < 8; k++)
+                    if (seen_v[k] > seen_top_v)
+                        seen_top_v = seen_v[k];
+                share_sum = 0.0;
+                for (int k = 0; k < 8; k++) begin
+                    share[k] = $exp((seen_v[k] - seen_top_v) / share_voltage_v);
+                    share_sum += share[k];
+                end
             end
 
             // Race: each latch integrates its follower current less the floor, never below zero
@@ -203,8 +210,7 @@ module saawta_analog (
                 out = out + copy_change_v;
             end
 
-            // Step to the next set exactly; wait while nothing races and out has settled.
-            // The seen inputs settle in closed form, so the wait needs no steps.
+            // Step to the next set exactly; wait while nothing races and out has settled
             wait_ns = step_ns;
             if (pending && set_ns - $realtime < wait_ns)
                 wait_ns = set_ns - $realtime > 1e-3 ? set_ns - $realtime : 1e-3;
