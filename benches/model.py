@@ -504,7 +504,7 @@ def fit_error(parameters, cases):
 
 
 def fit_race(cases, measured):
-    """Share voltage and settling time constant that minimise the largest relative error over (levels, winner, ns) cases.
+    """Share voltage and settling time constant with the least largest relative error over (levels, winner, ns) cases.
 
     The latch's own parameters come measured. A case without a decision (ns None) must stay
     without one in the model.
@@ -516,12 +516,15 @@ def fit_race(cases, measured):
         if not (0 < taken < FAILED_TIME and math.isfinite(taken)):
             raise MeasurementError(f"cannot fit a failed point (winner {winner} at {levels[winner]:g} V)")
 
+    # Search in logarithms, each held within its range
+    bounds = [[math.log(limit) for limit in SHARE_VOLTAGES], [math.log(limit) for limit in SETTLING_TIMES]]
+
     def parameters(vector):
-        return dict(measured, share_voltage_v=math.exp(vector[0]), settling_time_constant_ns=math.exp(vector[1]))
+        voltage, constant = (math.exp(min(max(value, low), high)) for value, (low, high) in zip(vector, bounds))
+        return dict(measured, share_voltage_v=voltage, settling_time_constant_ns=constant)
 
     def cost(vector):
-        voltage, constant = parameters(vector)["share_voltage_v"], parameters(vector)["settling_time_constant_ns"]
-        if not (SHARE_VOLTAGES[0] <= voltage <= SHARE_VOLTAGES[1] and SETTLING_TIMES[0] <= constant <= SETTLING_TIMES[1]):
+        if any(not low - 1e-9 <= value <= high + 1e-9 for value, (low, high) in zip(vector, bounds)):
             return 1e9
         return fit_error(parameters(vector), cases)
 
