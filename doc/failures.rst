@@ -464,3 +464,50 @@ integration capacitor typed at three times its value (W 12.6 um in place of 4.2 
 copy the decision bench gives 32.7 ns at ff_hot and 27.0 ns at tt, against 22.0 and 19.4 ns
 without it (extracted array). The model has not been refitted to the race yet, so its
 `decision_time_model` row was not run on the fault.
+
+The copy could not be timed after the race latch
+------------------------------------------------
+
+The first run of the model bench on the race latch (tt, extracted array) stopped with no copy step
+to time, because the copy was timed only after decisions under 15 ns, and the race latch decides
+in 16 to 33 ns. A bound of 20 ns would still fail at ss_cold, where `out` slews at 0.020 V/ns and
+stood 1.1 to 2.5 % short of its step at tick 15.7 after the decisions at 19 to 24 ns. The bench now
+times every step of 0.15 V or more that comes within 1 % of its end by tick 15.7, and reads the
+copy offset only where `out` moved less than 0.2 mV in the last 2 ns.
+
+The floor carries little until `c` falls
+----------------------------------------
+
+A first reading of the floor, the mean of the eight floors 3 ns after the release (tt, extracted
+array), gave 0.35 to 0.9 uA in place of the 1.3 to 1.7 uA that the latch is sized for, because a
+floor has no drop while its `c` sits near vdd. The losers keep `c` up, and the winner's floor rose
+from under 0.2 uA at the release to within a tenth of its saturated current only 1.5 ns (20 mV
+lead) to 4.5 ns (5 mV lead) later. The bench
+reads the floor at the winner's detector crossing, where it is saturated (1.36 to 1.45 uA at tt),
+and measures the trip charge against that constant floor, as the model integrates it. The floor's
+smaller current early in the race then sits in the trip charge (42.3 fC at tt, against 42 to
+44 fC of net charge taken from `c`).
+
+The extractor's two parameters traded against each other
+--------------------------------------------------------
+
+The first fit of the share voltage and the settling time constant to the decision times (tt,
+extracted array) ran to 0.68 mV and 223 ns, with 4.5 % worst difference in the bench's equations.
+The pairs 3 mV and 40 ns and 5 mV and 20 ns gave 5.0 and 5.8 %, because within the 43.75 ns
+window the decision times fix mostly the product of the two. A fit of both, with a settling
+delay, to the logarithm of the winner's over the runner-up's mirror current showed the same
+valley (0.222 to 0.235 rms for time constants of 8 to 32 ns at tt) and gave 6.1 to 8.2 % worst
+difference at tt, ss_cold and ff_hot. The fit to the decision times was kept, with the time
+constant held within the window. In the final runs it sits at 43.75 ns at tt, ss_cold and ss_hot
+and at 11.4 ns at ff_hot.
+
+The refitted model catches the planted latch fault
+--------------------------------------------------
+
+With the model refitted to the race, the planted integration capacitor at three times its value
+was run through the model bench on a patched copy (extracted array). The measured trip charge
+rises from 42.3 to 110.4 fC at tt and from 39.7 to 105.3 fC at ff_hot, and `decision_time` reads
+27.2 ns at tt and 32.3 ns at ff_hot, against 27.0 and 32.7 ns on the decision bench, so
+`decision_time_model` fails at both. Under the fault, `agreement` is 8.4 % at tt but 100 % at
+ff_hot, where a 12 mV lead at 1.2 V decides 41.5 ns after `az` on the transistors, 2.3 ns before
+`freeze`, and not in the model.
