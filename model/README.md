@@ -68,7 +68,7 @@ needs no steps between `az` opening and the release.
 | `trip_charge_fc` | fC | the winner's mirror current less `floor_current_a`, integrated from the release at the latch (`rst`) to its detector crossing (`s` at half the supply), mean over the decided conversions |
 | `latch_delay_ns` | ns | decision time less 12.5 ns and less that race time, mean over the decided conversions |
 | `lockout_delay_ns` | ns | from the winner's detector crossing to the runner-up's set enable (`en`) falling, mean over the decided conversions |
-| `share_voltage_v` | V | fit of the decision times |
+| `share_voltage_v` | V | fit of the decision times, held between 1 and 30 mV |
 | `settling_time_constant_ns` | ns | fit of the decision times, held between 1 ns and the 43.75 ns window |
 | `copy_offset_v` | V | mean of `out` less the winning input at tick 15.7, where `out` moved less than 0.2 mV in the last 2 ns |
 | `copy_slew_rate_v_per_ns` | V/ns | mean slope of `out` from 20 % to 60 % of steps of 0.15 V or more that come within 1 % of their end by tick 15.7 |
