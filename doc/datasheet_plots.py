@@ -255,6 +255,35 @@ def extractor_margin(path):
     return None, None, reasons[-1]
 
 
+def worst_headroom(path):
+    """Worst saturation margin (mV) of the headroom bench and the figure that gives it.
+
+    The bench prints each device's margin as margin_DEVICE_INSTANT_CASE and their least as
+    compare_headroom; the two must agree."""
+    figures = read_figures(path)
+    margins = {name: values[-1] for name, values in figures.items() if name.startswith("margin_")}
+    if not margins:
+        raise InputError(f"{path} prints no margin_ figures")
+    name = min(margins, key=margins.get)
+    printed = figure(figures, "compare_headroom", path)
+    if abs(printed - margins[name]) > 1e-3 * max(1.0, abs(printed)):
+        raise InputError(f"{path}: compare_headroom = {printed:g} mV, but the least margin is "
+                         f"{name} = {margins[name]:g} mV")
+    return margins[name], name[len("margin_"):]
+
+
+def smallest_race_gap(run, corner):
+    """Smallest race gap (ns) over the near-rival mismatch seeds of one corner, None where none ran."""
+    gaps = []
+    for folder in sample_folders(run, "rivals_mismatch", corner):
+        path = bench_log(run, "rivals_mismatch", folder)
+        figures = read_figures(path)
+        # A seed whose run stopped prints neither, and rival_seeds counts it as missed
+        if "race_gap" in figures or "near_rival_right" in figures:
+            gaps.append(figure(figures, "race_gap", path))
+    return min(gaps) if gaps else None
+
+
 def rival_seeds(run, corner):
     """(seeds right, seeds run, [(seed, reason)]) of the near-rival mismatch bench at one corner."""
     folders = sample_folders(run, "rivals_mismatch", corner)
@@ -344,8 +373,10 @@ def collect(run):
         hold = bench_log(run, "hold", corner)
         decision = bench_log(run, "decision", corner)
         loop = bench_log(run, "loop", corner)
+        rivals = bench_log(run, "rivals", corner)
         function_figures, hold_figures = read_figures(function), read_figures(hold)
         decision_figures, loop_figures = read_figures(decision), read_figures(loop)
+        headroom, headroom_device = worst_headroom(bench_log(run, "headroom", corner))
         if "follower_phase_margin" not in loop_figures:
             raise InputError(f"{loop} prints no follower_phase_margin")
         margin, crossing, undecided = extractor_margin(run / "spec" / "loop" / corner / "post.log")
@@ -354,10 +385,10 @@ def collect(run):
             "supply_current": figure(function_figures, "supply_current", function),
             "out_settle": figure(hold_figures, "out_settle", hold),
             "vr": [figure(decision_figures, f"vr_{level}", decision) for level in ("0v8", "1v2")],
-            "headroom_tail": min(figure(decision_figures, f"headroom_tail_{level}", decision)
-                                 for level in ("0v8", "1v2")),
-            "headroom_extractor": min(figure(decision_figures, f"headroom_extractor_{level}", decision)
-                                      for level in ("0v8", "1v2")),
+            "headroom": headroom,
+            "headroom_device": headroom_device,
+            "near_tie_valid": figure(read_figures(rivals), "near_tie_valid", rivals),
+            "race_gap": smallest_race_gap(run, corner),
             "follower_margin": min(loop_figures["follower_phase_margin"]),
             "extractor_margin": margin,
             "extractor_crossing": crossing,
@@ -430,7 +461,7 @@ def characteristics(data, command, model_missing, limits, name=None):
     def extractor(corner):
         entry = per[corner]
         if entry["extractor_margin"] is None:
-            return "not decided, loop gain under 1 at every tone"
+            return "no crossing, loop gain under 1"
         return f"{entry['extractor_margin']:.1f} deg at {entry['extractor_crossing']:.0f} MHz"
 
     def rivals(corner):
@@ -438,6 +469,14 @@ def characteristics(data, command, model_missing, limits, name=None):
         if not entry["rivals_run"]:
             return "not run at this corner"
         return f"{entry['rivals_right']} of {entry['rivals_run']} seeds"
+
+    def race_gap(corner):
+        gap = per[corner]["race_gap"]
+        return "not run at this corner" if gap is None else cell(gap, 1, "ns")
+
+    def headroom(corner):
+        entry = per[corner]
+        return f"{entry['headroom']:.0f} mV, {entry['headroom_device'].replace('_', ' ')}"
 
     def supply(corner):
         value = corner_value(listed, "supply_current", corner)
@@ -456,7 +495,12 @@ def characteristics(data, command, model_missing, limits, name=None):
         ("First right conversion after the supply ramp", "startup", count("startup")),
         ("Close rival, both orders right", "close_rival", count("close_rival")),
         ("Near rival, both orders right", "near_rival", count("near_rival")),
+        ("Crowd of seven rivals 9 mV under, both levels right", "crowd_rival", count("crowd_rival")),
         ("Near rival under mismatch, seeds with both orders right", "near_rival_mismatch", rivals),
+        ("Race gap under mismatch, winner's crossing to the runner-up's, smallest seed", "",
+         race_gap),
+        ("Two inputs 2 mV apart at 1.2 V, valid code for one of them (1 yes, 0 no)", "",
+         lambda corner: cell(per[corner]["near_tie_valid"], 0)),
         ("Residual offset sigma, worst channel", "offset_sigma_ch0",
          lambda corner: cell(offsets(corner), 3, "mV")),
         ("Residual offset sigma, worst channel (stretch)", "offset_sigma_ch0_stretch",
@@ -474,17 +518,17 @@ def characteristics(data, command, model_missing, limits, name=None):
         ("Extractor loop phase margin at a clear win", "phase_margin", extractor),
         ("Sampling reference vr", "",
          lambda corner: cell(per[corner]["vr"][0], 3, "V")),
-        ("Tail headroom in the compare phase, worst input", "",
-         lambda corner: cell(per[corner]["headroom_tail"] * 1e3, 0, "mV")),
-        ("Extractor headroom, worst input", "",
-         lambda corner: cell(per[corner]["headroom_extractor"] * 1e3, 0, "mV")),
+        ("Worst saturation margin of the signal path, device, instant and case", "compare_headroom",
+         headroom),
     ]
     body = [[label, limits.get(row, "") if row else "", *(value(corner) for corner in corners)]
             for label, row, value in entries]
     lines += table(["Characteristic", "Limit", *corners], body, [34, 14] + [13] * len(corners))
     lines += [
-        "The headroom figures are the decision bench's operating-point prints in the compare phase "
-        "with inputs at 0.8 and 1.2 V. The settling time is the longest of six full-range steps in the "
+        "The saturation margin is the headroom bench's least margin of V_DS over the saturation "
+        "voltage (4 kT/q in weak inversion) of the signal path's devices, at the end of the sample "
+        "phase and 10 ns into the compare phase, with seven rivals 20 mV under the winner at 0.8 and "
+        "1.2 V and with two inputs 9 mV apart at 1.2 V (pair). The settling time is the longest of six full-range steps in the "
         "hold bench. The supply current is a row at tt only, and the other corners are read from the "
         "function bench's log of the same run.",
         "",

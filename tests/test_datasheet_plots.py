@@ -135,7 +135,7 @@ def test_extractor_margin_or_its_reason():
     margin, crossing, reason = plots.extractor_margin(RUN / "spec" / "loop" / "tt" / "post.log")
     assert (margin, crossing, reason) == (105.1, 18.45, "")
     margin, _, reason = plots.extractor_margin(RUN / "spec" / "loop" / "ff_hot" / "post.log")
-    assert margin is None and "below 1" in reason
+    assert margin is None and "no crossing" in reason
 
 
 def test_a_post_log_with_neither_fails(tmp_path):
@@ -150,6 +150,52 @@ def test_the_worst_of_both_loops_is_not_taken_for_the_extractor(tmp_path):
     path.write_text("phase_margin = 62.7\n")
     with pytest.raises(plots.InputError):
         plots.extractor_margin(path)
+
+
+def test_worst_headroom_is_the_least_margin(tmp_path):
+    assert plots.worst_headroom(RUN / "spec" / "headroom" / "tt" / "run.log") == (54.5, "f_source_compare_0v8")
+    for order in ([-3.5, 20.0], [20.0, -3.5]):
+        path = tmp_path / "run.log"
+        path.write_text(f"margin_tail_sample_0v8 = {order[0]}\nmargin_load_winner_compare_1v2 = {order[1]}\n"
+                        "compare_headroom = -3.5\n")
+        value, name = plots.worst_headroom(path)
+        assert value == -3.5
+        assert name == ("tail_sample_0v8" if order[0] < 0 else "load_winner_compare_1v2")
+
+
+def test_headroom_that_disagrees_with_its_row_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("margin_tail_sample_0v8 = 20.0\nmargin_f_source_compare_0v8 = 40.0\ncompare_headroom = 40.0\n")
+    with pytest.raises(plots.InputError, match="least margin"):
+        plots.worst_headroom(path)
+
+
+def test_headroom_without_margins_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("compare_headroom = 40.0\n")
+    with pytest.raises(plots.InputError, match="no margin_"):
+        plots.worst_headroom(path)
+    path.write_text("margin_tail_sample_0v8 = 20.0\n")
+    with pytest.raises(plots.InputError, match="compare_headroom"):
+        plots.worst_headroom(path)
+
+
+def test_race_gap_is_the_smallest_seed(run):
+    assert plots.smallest_race_gap(run, "ff_hot") == 3.25
+    log = run / "spec" / "rivals_mismatch" / "ff_hot_sample_1" / "command.log"
+    log.write_text(log.read_text().replace("race_gap = 4.5", "race_gap = 1.5"))
+    assert plots.smallest_race_gap(run, "ff_hot") == 1.5
+    assert plots.smallest_race_gap(run, "tt") is None
+
+
+def test_a_seed_without_its_race_gap_fails(run):
+    log = run / "spec" / "rivals_mismatch" / "ff_hot_sample_3" / "command.log"
+    log.write_text(log.read_text().replace("race_gap = 3.25", "race_gap = soon"))
+    with pytest.raises(plots.InputError):
+        plots.smallest_race_gap(run, "ff_hot")
+    log.write_text("near_rival_right = 2\n")
+    with pytest.raises(plots.InputError, match="race_gap"):
+        plots.smallest_race_gap(run, "ff_hot")
 
 
 def test_rival_seeds_count_a_failed_run_as_wrong():
@@ -244,8 +290,14 @@ def test_characteristics_pick_the_worst_at_each_corner():
     assert cells_of(text, "Tie between two channels, mean and three sigma, worst pair")[2:] == ["4.00 mV", "2.50 mV"]
     assert cells_of(text, "Copy error, worst seed")[2:] == ["7.5 mV", "16.0 mV, no latch in seed 1"]
     assert cells_of(text, "Output follower phase margin, worst level")[2:] == ["75.5 deg", "62.0 deg"]
-    assert cells_of(text, "Tail headroom in the compare phase, worst input")[2:] == ["234 mV", "480 mV"]
-    assert cells_of(text, "Extractor headroom, worst input")[2:] == ["74 mV", "52 mV"]
+    label = "Worst saturation margin of the signal path, device, instant and case"
+    assert cells_of(text, label)[2:] == ["54 mV, f source compare 0v8", "12 mV, input runner up compare 1v2 pair"]
+    label = "Race gap under mismatch, winner's crossing to the runner-up's, smallest seed"
+    assert cells_of(text, label)[2:] == ["not run at this corner", "3.2 ns"]
+    label = "Two inputs 2 mV apart at 1.2 V, valid code for one of them (1 yes, 0 no)"
+    assert cells_of(text, label)[2:] == ["1", "0"]
+    assert cells_of(text, "Extractor loop phase margin at a clear win")[2:] == [
+        "105.1 deg at 18 MHz", "no crossing, loop gain under 1"]
     assert cells_of(text, "Supply current, average at 10 MS/s")[2:] == ["500 uA", "560 uA (function log)"]
     assert cells_of(text, "Output within 15 mV after valid, worst full-range step")[2:] == ["21.5 ns", "24.0 ns"]
 

@@ -19,8 +19,6 @@ CELLS = ["wta_slice", "wta_array", "wta_extractor", "wta_latch", "wta_follower",
 # Each path's current is read from its extractor load, the only DC path into its drain.
 LOADS = [f"xload{k}" for k in range(8)] + ["xloado"]
 LOAD_DEVICE = "msky130_fd_pr__pfet_01v8_lvt"
-TAIL_REPLICA = "@m.xdut.xbias.xdiode.msky130_fd_pr__nfet_01v8[vdsat]"
-INPUT_REPLICA = "@m.xdut.xbias.xbuf_inp.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
 
 
 def first_tick(release):
@@ -141,19 +139,6 @@ def function_bench():
     return lines + footer()
 
 
-HEADROOM_PROBES = {
-    "vs": "v(xdut.vs)", "x0": "v(xdut.x0)", "vr": "v(xdut.vr)", "f": "v(xdut.xextractor.f)",
-    "dsat_tail": TAIL_REPLICA,
-    "dsat_in": INPUT_REPLICA,
-    "dsat_source": "@m.xdut.xextractor.xfsrc.msky130_fd_pr__pfet_01v8[vdsat]",
-    "dsat_load": f"@m.xdut.xextractor.xload0.{LOAD_DEVICE}[vdsat]",
-}
-
-
-def headroom_saves():
-    return list(HEADROOM_PROBES.values())
-
-
 def decision_bench():
     release = 20.0
     start = first_tick(release)
@@ -162,10 +147,10 @@ def decision_bench():
     winners = [w for _, w in plan]
     schedule = [levels(base, w) for base, w in plan]
     conversions = list(range(1, len(plan)))
-    headroom = {"0v8": 3, "1v2": 5}
+    reference = {"0v8": 3, "1v2": 5}
     lines = header("saawta decision time", "decision", "vdd vdd 0 {vdd}", release)
     lines += input_sources(schedule, start) + instances()
-    saves = CODE_SAVES + ["v(valid)", "v(xdut.az_n)"] + headroom_saves()
+    saves = CODE_SAVES + ["v(valid)", "v(xdut.az_n)", "v(xdut.vr)"]
     lines += tran(start + len(plan) * CONVERSION + 2, saves) + code_measures(conversions, start)
     lines += ["* time from az opening at the array to a valid code, each conversion"]
     lines.append("let half = 0.5*v(vdd)[length(v(vdd))-1]")
@@ -182,26 +167,11 @@ def decision_bench():
         lines.append(f"let worst = worst + (time_c{c} - worst)*(time_c{c} gt worst)")
         lines.append(f'echo "decision_time_c{c} = $&time_c{c}"')
     lines += ['echo "decision_time = $&worst"', ""]
-    lines += ["* headroom of the four conditions in the compare phase, winner channel 0"]
-    lines += ["* The tail and input saturation voltages come from bias devices at about the same",
-              "* current density (the iref diode, the vr buffer's lvt input), because the array's devices",
-              "* cannot be probed once it is extracted."]
-    for name, c in headroom.items():
+    lines += ["* sampling reference in the compare phase at 0.8 and 1.2 V"]
+    for name, c in reference.items():
         time = start + c * CONVERSION + 13.5 * TICK
-        probes = dict(HEADROOM_PROBES, supply="v(vdd)")
-        for key, probe in probes.items():
-            lines.append(f"meas tran {key}_{name} find {probe} at={time:g}n")
-        lines += [
-            f"let tail_{name} = vs_{name} - abs(dsat_tail_{name})",
-            f"let input_{name} = x0_{name} - vs_{name} - abs(dsat_in_{name})",
-            f"let extractor_{name} = supply_{name} - f_{name} - abs(dsat_source_{name})",
-            f"let load_{name} = supply_{name} - x0_{name} - abs(dsat_load_{name})",
-            f'echo "headroom_tail_{name} = $&tail_{name}"',
-            f'echo "headroom_input_{name} = $&input_{name}"',
-            f'echo "headroom_extractor_{name} = $&extractor_{name}"',
-            f'echo "headroom_load_{name} = $&load_{name}"',
-            f'echo "vr_{name} = $&vr_{name}"',
-        ]
+        lines.append(f"meas tran vr_{name} find v(xdut.vr) at={time:g}n")
+        lines.append(f'echo "vr_{name} = $&vr_{name}"')
     return lines + footer()
 
 
