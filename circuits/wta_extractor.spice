@@ -28,32 +28,48 @@ xdeg5 vdd s5 vss sky130_fd_pr__res_high_po_0p35 l=3.2
 xdeg6 vdd s6 vss sky130_fd_pr__res_high_po_0p35 l=3.2
 xdeg7 vdd s7 vss sky130_fd_pr__res_high_po_0p35 l=3.2
 xdego vdd so vss sky130_fd_pr__res_high_po_0p35 l=3.2
-* The least that keeps the extractor loop at 50 deg at ff_hot. Each kohm costs about 20 mV of
-* the tails' sampling headroom at ss_cold, where it drops 87 mV at ib/2.
+* More would lower the loop's crossing, but each kohm costs about 20 mV of the tails' sampling
+* headroom at ss_cold, where it drops 87 mV at ib/2.
+
+* degeneration bypass, about 0.21 pF each, top plate on the source
+xbypass0 s0 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xbypass1 s1 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xbypass2 s2 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xbypass3 s3 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xbypass4 s4 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xbypass5 s5 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xbypass6 s6 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xbypass7 s7 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xbypasso so vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Adds a lead to the extractor loop. The degeneration gives way between a zero near 190 MHz and
+* a pole near 350 MHz (tt), which adds about 10 deg at the crossing and leaves the DC point and
+* the offsets alone. Larger plates raise the crossing faster than they add lead.
 
 * followers from the follower gates to f, lowest drain wins; each latch gets half
-xfol0 fd0 g0 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-xfol1 fd1 g1 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-xfol2 fd2 g2 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-xfol3 fd3 g3 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-xfol4 fd4 g4 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-xfol5 fd5 g5 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-xfol6 fd6 g6 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-xfol7 fd7 g7 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xfol0 fd0 g0 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
+xfol1 fd1 g1 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
+xfol2 fd2 g2 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
+xfol3 fd3 g3 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
+xfol4 fd4 g4 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
+xfol5 fd5 g5 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
+xfol6 fd6 g6 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
+xfol7 fd7 g7 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
 * Shortest L for the lowest V_SG. A wider follower lifts the sampled drain at ss_cold but
 * sits nearer 0 V of V_SG at ff_hot, which narrows the winner's lead over a crowd of rivals:
 * at W 24 two copy conversions of seed 1 at ff_hot set no latch, at W 8 the tails kept 10 mV
 * at ss_cold.
+* Two fingers share each drain, which halves the drain junctions on the latch inputs and on
+* sum. Sum sets the loop's second pole (10 fF there cost 2 deg at tt and ff_hot).
 
 * second half of each follower, into the tracking sink
-xdump0 sum g0 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-xdump1 sum g1 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-xdump2 sum g2 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-xdump3 sum g3 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-xdump4 sum g4 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-xdump5 sum g5 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-xdump6 sum g6 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-xdump7 sum g7 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xdump0 sum g0 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
+xdump1 sum g1 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
+xdump2 sum g2 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
+xdump3 sum g3 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
+xdump4 sum g4 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
+xdump5 sum g5 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
+xdump6 sum g6 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
+xdump7 sum g7 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
 * matched to the latch half
 
 * source into f
@@ -64,22 +80,23 @@ xfsrc f vbp vdd vdd sky130_fd_pr__pfet_01v8 w=116 l=0.5 ad=33.64 as=33.64 pd=232
 * shifter from f to vc
 xshift vc vc f vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 pd=320.58 ps=320.58 nf=1
 * Wide for a low V_SG in the compare phase, which keeps f under the supply at the hot corners
-* (35 mV more margin for the f source than at W 80). It runs at 1.6 times the followers'
-* sampling density, so the sampled drain sits 25 mV (ss_cold) to 60 mV (tt) above vc.
+* (35 mV more margin for the f source than at W 80). It runs at 1.3 (ss_cold) to 1.5 (tt) times
+* the followers' sampling density, so the sampled drain sits 18 mV to 56 mV above vc.
 
-* tracking sink, five times the followers' second half
-xsum sum sum vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
-xsink vc sum vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.4 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
+* tracking sink, 4.7 times the followers' second half as drawn
+xsum sum sum vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.3 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 nf=1
+xsink vc sum vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.3 ad=3.045 as=3.045 pd=21.58 ps=21.58 nf=1
 * A change of the winner's follower current reaches vc through this mirror without waiting for
 * f, so vc follows the winning drain with a pole near gm_shift over the load gates. Its ratio
-* sets the followers' share of the f source, so it is sized for mismatch (L 0.4). At L 0.3 and
-* half the area, 2 of 8 seeds at ff_hot left the winner's latch current under its reference.
+* sets the followers' share of the f source. L 0.3 puts the pole of sum higher than L 0.4 did,
+* and W 10.5 keeps the compare-phase share of W 15 at L 0.4, so the race is as fast. The ratio
+* falls at the sink's lower V_DS while sampling, which costs the boost unit 4 mV at ss_cold.
 
 * fixed source into vc
 xfix vc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=0.5 ad=18.27 as=18.27 pd=126.58 ps=126.58 nf=1
 * about 55 uA while sampling at tt, so the mirror can run at 2.5 times the follower current,
 * which brings its gm near the shifter's. It also sets the followers' share of the f source:
-* at W 45 the winner's latch half fell under its reference at ff_hot in 3 of 8 seeds, where
-* the losing followers leak.
+* at W 45 the winner's latch half fell under the fixed reference that the latch then had, at
+* ff_hot in 3 of 8 seeds, where the losing followers leak.
 
 .ends wta_extractor
