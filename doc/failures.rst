@@ -557,3 +557,84 @@ decided: when the latch reset is released, channel 3's latch half carries 13.1 u
 latch sets 10.2 ns after ``trk`` closes, and channel 4's follows 0.2 ns later while its current is
 still 4.6 uA, before the lockout through ``any`` acts. The fault lies in the latch's release,
 which the new latch replaces.
+
+The extractor loop's second pole sat on the tracking mirror
+-----------------------------------------------------------
+
+After the re-centring the loop bench gave 45.4 deg at tt and 40.5 deg at ff_hot, both crossing
+near 135 MHz. Its deck was rerun from the run folders with the operating point of every
+extractor device printed and with small capacitors added one node at a time (extracted array,
+tt and ff_hot). The winner's drain holds the dominant pole near 5 MHz, and from ``vc`` to the
+drain the response stays within 6 deg of a single pole up to the crossing. Ten femtofarads cost
+2 deg on ``sum``, 0.35 deg on ``vc`` and 0.15 deg on ``f``, alike at both corners. At the crossing ``f`` lags the
+follower gates by about 36 deg, so the winner's follower current, and with it the mirror's share
+of ``vc``, grows there, and the pole of ``sum`` (about 70 fF of gates and junctions against
+0.17 mS) carries most of the excess phase. Node ``f``, which the wider shifter and followers
+load, matters little.
+
+Three changes together mend it, none of which moves the DC point by more than 7 mV:
+
+1. A 0.21 pF MIM capacitor from each load's source to the supply bypasses the 4.2 kohm
+   degeneration above about 190 MHz, which gives about 10 deg of lead at the crossing.
+2. The tracking mirror is at L 0.3 (W 2.25 and W 10.5) in place of L 0.4 (W 3 and W 15), which
+   speeds ``sum`` and keeps the compare-phase share of the followers.
+3. The followers and their second halves have two fingers each around a shared drain, which
+   halves the junctions on ``sum``.
+
+The loop bench (``signoff sim signoff/saawta.toml loop``, extracted array) then gives:
+
+========  ==============  =============  ============  ================  ============  ======
+Corner    Extractor gain  Crossing       Extractor     Follower          phase_margin  Run
+          at 1 kHz        (MHz)          margin (deg)  0.8 / 1.2 V                     time
+========  ==============  =============  ============  ================  ============  ======
+tt        34.5            143.1          64.9          76.1 / 75.6       64.9          15 s
+ss_cold   27.4            58.3           90.5          82.9 / 76.2       76.2          15 s
+ss_hot    12.2            34.4           94.5          82.5 / 81.6       81.6          12 s
+ff_hot    23.2            140.8          57.6          63.1 / 62.7       57.6          14 s
+========  ==============  =============  ============  ================  ============  ======
+
+Held earlier in the compare phase, the extractor gives 56.1 deg (tt) and 52.0 deg (ff_hot) at
+52.9 ns and 60.6 and 55.0 deg at 62.9 ns, against 36.1 and 34.9 deg at 52.9 ns before. The tone
+check at tt gives 64.85 deg against the AC run's 64.87 deg. The same circuits give
+``compare_headroom`` of 60.0, 16.9, 30.9 and 26.0 mV at tt, ss_cold, ss_hot and ff_hot (the boost
+unit at the end of sampling binds at ss_cold, and the f source elsewhere), ``decision_time`` of
+19.8, 19.6, 21.2 and 22.7 ns, 2 in each rivals row and 8 in ``function`` at every corner, and a
+supply current of 445 uA at tt. The shorter mirror draws a smaller ratio at the sink's low V_DS
+while sampling, which lowers the sampled drain and costs the boost unit 4.1 mV at ss_cold, of
+which the two-finger followers give 0.9 mV back.
+
+Other ways to the loop margin that failed
+-----------------------------------------
+
+Each was run on the loop bench's deck at tt and ff_hot (extracted array). Items 5 and 6 were
+also run on the decision bench at ff_hot, and item 6 on the headroom bench at ss_cold:
+
+1. More degeneration, 6 kohm in place of 4.2 kohm, gave 52.3 deg at tt and 45.6 deg at ff_hot,
+   and each kohm costs about 20 mV of the tails' headroom at ss_cold.
+2. A tracking sink of ratio 7 gave 37.9 and 32.4 deg. Ratio 3 gave 47.6 and 43.5 deg and moved
+   the followers' share of the f source.
+3. A shifter of W 100 gained only 2 deg, and a narrower shifter gives back the f source's
+   margin at the hot corners, so it was not run further.
+4. The mirror at L 0.15 gave 50.3 deg at tt but 39.0 deg at ff_hot.
+5. The mirror at L 0.25 with the old W/L gave 63.2 and 56.0 deg with the bypass capacitors, but
+   its ratio rose, the followers' current fell by 9 %, and ``decision_time`` at ff_hot rose from
+   22.7 to 23.7 ns. With the sink narrowed to W 8.4 to restore the current, the loop bench's held
+   operating point at tt fell into a second DC solution, with the winning drain at 0.05 V and
+   the shifter off, 843 mV off the transient, and the bench failed the run as it should.
+6. The mirror at L 0.3 with the old W/L (W 11.25) kept 19.7 mV of headroom at ss_cold, but
+   ``decision_time`` at ff_hot rose to 23.5 ns.
+7. Bypass capacitors of w 13 and w 16 raised the crossing to 179 and 202 MHz at tt and gave
+   58.6 and 49.4 deg, against 63.2 deg at w 10, with the mirror of item 5.
+
+New capacitors moved the seeded offsets
+---------------------------------------
+
+Over seeds 1 to 4 of the mismatch bench at ff_hot (extracted array), the bypass capacitors first
+placed between the degeneration resistors moved single offsets by up to 1.1 mV, and the
+3-sigma estimate of pair 3 and 5 reached -9.9 mV. The same capacitors as ideal elements, in a
+scratch copy, gave the old offsets within 0.1 mV. The MIM model draws its own mismatch, so the
+new instances probably shifted the seeded draws of the devices after them, among them the
+degeneration resistors. With the capacitors in one block after the resistors, seeds 1 to 4 give a largest
+sigma of 1.74 mV (channel 3) at ff_hot and 1.54 mV at ss_cold, against 1.80 and 1.54 mV before,
+the largest pair at 7.6 mV, and copy errors of 3.0 mV at ff_hot and 5.2 mV at ss_cold. A change of
+the instance list should therefore be judged on the offsets with many seeds, not on 4.
