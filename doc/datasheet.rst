@@ -234,34 +234,34 @@ are noiseless, so the figure is the macro's own.
      - Value
      - Band
    * - Sampled noise across channel 0's capacitor (``.noise`` in the sample phase)
-     - 201 uV rms
+     - 185 uV rms
      - 1 MHz to 100 GHz
    * - kT/C of the 0.52 pF sampling capacitor alone, for comparison
      - 89 uV rms
      -
    * - Compare-phase noise referred to ``in0``, at the drain difference of the tied channels
-     - 258 uV rms
+     - 261 uV rms
      - 1 to 100 MHz
    * - Compare-phase input noise density at 10 MHz
-     - 23.8 nV/rtHz
+     - 24.0 nV/rtHz
      -
    * - Input-referred noise per channel, both added in quadrature
-     - 327 uV rms
+     - 319 uV rms
      -
 
 The sampled figure is the noise of the voltage across the capacitor, which the top plate keeps
 when ``az`` opens. It is taken as input-referred with no further scaling, because the
-attenuation of the input step to the gate (0.72 at 10 MHz) scales the held charge the same way.
+attenuation of the input step to the gate (0.73 at 10 MHz) scales the held charge the same way.
 The parasitic capacitance of the top plate is left out of that step, so the figure is an
-estimate. The sampled noise is about 2.2 times kT/C because the diode-connected input device and
+estimate. The sampled noise is about 2.1 times kT/C because the diode-connected input device and
 the switches add their own noise in the sample phase. The band of the compare phase ends at
 100 MHz, twice the noise bandwidth of a decision that integrates for about 10 ns. Below 1 MHz
 the noise is largely common to the sample and compare phases of one conversion, so the auto-zero
 cancels it. The difference of two channels carries the square root of 2 times the per-channel
-figure, about 0.46 mV rms, against the 9 mV that two inputs must be told apart by.
+figure, about 0.45 mV rms, against the 9 mV that two inputs must be told apart by.
 
 The same run checks that the noise sources are real. The extractor's poly load resistor
-(``res_high_po_0p35``, 9.5 kohm) gives 1.00 times 4kTR. The ``trk``, ``az`` and selector
+(``res_high_po_0p35``, 4.1 kohm) gives 1.00 times 4kTR. The ``trk``, ``az`` and selector
 transmission gates, each fully on at its working level, give 0.81, 0.76 and 0.79 times 4kT over
 their on resistance, positive as they must be. No ``nfet_g5v0d10v5``, whose fully-on noise the
 PDK gives as negative, is used in saawta.
