@@ -214,7 +214,7 @@ input-referred noise is an estimate. It adds the noise that the sample phase fre
 capacitor to the noise of the compare phase, both from ``.noise``. ``make noise`` runs
 ``benches/noise.sp`` at tt on the schematics of every block (the array too). The figures below
 come from one run of ``make noise NOISE_BUILD=build/datasheet/noise`` on the present circuits,
-which took 11 s.
+which took about 12 s.
 The deck ties channels 0 and 1 at 1.0 V with the six others at 0.98 V, which is where noise
 decides the race.
 
