@@ -19,13 +19,14 @@ xibn ibn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58
 * reference path load, matched to the extractor loads
 xrload xr xr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 
-* divider, vr_set = 0.35 xr + 0.31 vdd
-xr_top vr_set xr vss sky130_fd_pr__res_high_po_0p35 l=154
-xr_up vdd vr_set vss sky130_fd_pr__res_high_po_0p35 l=173
-xr_down vr_set vss vss sky130_fd_pr__res_high_po_0p35 l=158
-* 154, 173 and 158 kohm at tt. vr sits at 0.78 V at ss_cold, where the tails at 0.8 V and the
-* input devices of two rivals at 1.2 V keep equal margins in the compare phase, and at 0.86 to
-* 1.11 V at the other corners, nearer the middle of the input range than xr would put it.
+* divider, vr_set = 0.63 xr + 0.21 vdd
+xr_top vr_set xr vss sky130_fd_pr__res_high_po_0p35 l=86
+xr_up vdd vr_set vss sky130_fd_pr__res_high_po_0p35 l=258
+xr_down vr_set vss vss sky130_fd_pr__res_high_po_0p35 l=328
+* 86, 258 and 328 kohm at tt. At the slow corners a single winner at 1.2 V carries the whole
+* tail through its load and degeneration, so its drain falls about 0.15 V below a shared one;
+* vr follows xr closely enough to keep that winner's input device saturated at ss_hot, where
+* 4 kT/q is 130 mV, and leaves the tails at 0.8 V their margin at ss_cold.
 
 * vr buffer, unity gain
 xbuf_tail buf_tail iref vss vss sky130_fd_pr__nfet_01v8 w=27 l=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 nf=1

@@ -685,3 +685,19 @@ degeneration resistors. With the capacitors in one block after the resistors, se
 sigma of 1.74 mV (channel 3) at ff_hot and 1.54 mV at ss_cold, against 1.80 and 1.54 mV before,
 the largest pair at 7.6 mV, and copy errors of 3.0 mV at ff_hot and 5.2 mV at ss_cold. A change of
 the instance list should therefore be judged on the offsets with many seeds, not on 4.
+
+A single clear winner at 1.2 V left saturation at the slow corners
+------------------------------------------------------------------
+
+The headroom bench judged two rivals sharing the tail at 1.2 V and a winner 20 mV over seven
+rivals, but not one input at 1.2 V over seven at 0.8 V. That winner carries the whole tail
+through its load and its degeneration, so its drain sits about 0.15 V lower than a shared one.
+With ``vr`` at 0.78 V (ss_cold) and 0.86 V (ss_hot) its input device was 25 mV (ss_cold) and
+67 mV (ss_hot) inside triode 10 ns into the compare phase (headroom bench with the case added,
+extracted array), and at ss_hot 4 kT/q alone is 130 mV. The case is now part of the row, and
+the divider makes ``vr`` as 0.63 xr + 0.21 vdd in place of 0.35 xr + 0.31 vdd, which follows
+the reference slice's drain more closely over temperature: ``vr`` is 0.83 V at ss_cold, 0.96 V at
+ss_hot, 1.09 V at tt and 1.35 V at ff_hot. The worst margin is then 16.6 mV at ss_cold (the boost
+unit at the end of sampling, which ``vr`` does not move) and 22.7 mV for the clear winner at
+ss_hot. The larger gate step at ff_hot for inputs near 0.8 V slows the decision there from 22.7
+to 23.7 ns, and the extractor loop at ff_hot moves from 57.6 to 56.2 deg.

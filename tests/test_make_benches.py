@@ -460,7 +460,7 @@ def test_headroom_judges_every_level_and_instant():
     judged = headroom_judged()
     print(f"{len(judged)} margins judged")
     assert {(name, instant) for _, name, instant, _, _ in judged} == {
-        (name, instant) for name in ("0v8", "1v2", "1v2_pair") for instant in ("sample", "compare")}
+        (name, instant) for name in ("0v8", "1v2", "1v2_pair", "1v2_clear") for instant in ("sample", "compare")}
     figures = {figure for figure, *_ in judged}
     for figure in ("input_winner", "input_runner_up", "tail", "boost", "load_winner", "follower_winner",
                    "dump_winner", "f_source"):
@@ -515,3 +515,18 @@ def test_headroom_missing_probe_fails(tmp_path, headroom_bench):
     assert errors(log), log
     assert printed(log).get(f"margin_{figure}_{instant}_{name}") == -10000
     assert printed(log).get("compare_headroom", -10000) == -10000
+
+
+def test_rivals_bench_reads_the_runner_up_latch(rivals_bench):
+    bench, winners = rivals_bench
+    print("latch probes of the judged rival conversions")
+    text = "\n".join(bench)
+    # close pair 0 and 1, near pair 3 and 4, crowd with seven equal rivals, tie 1 and 6
+    expected = {1: (0, 1), 3: (1, 0), 5: (3, 4), 7: (4, 3), 8: (5, 0), 9: (2, 0), 10: (1, 6)}
+    for conversion, (winner, runner_up) in expected.items():
+        assert winners[conversion] == winner
+        assert f"latch_winner_c{conversion} find @m.xdut.xlatch{winner}.xfc." in text
+        assert f"latch_runner_up_c{conversion} find @m.xdut.xlatch{runner_up}.xfc." in text
+        assert f"floor_c{conversion} find @m.xdut.xlatch{winner}.xfloor." in text
+        assert f"let ratio = latch_winner_c{conversion}/abs(floor_c{conversion})" in text
+    assert "latch_winner_c2 " not in text

@@ -263,7 +263,8 @@ def rivals_bench():
     conversions = list(range(1, len(plan)))
     lines = header("saawta close rivals", "rivals", "vdd vdd 0 {vdd}", release)
     lines += input_sources(schedule, start) + instances()
-    lines += tran(start + len(plan) * CONVERSION + 2, CODE_SAVES) + code_measures(conversions, start)
+    latches = [probe(k) for k in range(8) for probe in (latch_current, floor_current)]
+    lines += tran(start + len(plan) * CONVERSION + 2, CODE_SAVES + latches) + code_measures(conversions, start)
     lines += ["* right codes with one rival 20 mV or 9 mV below and six inputs at 0.8 V,",
               "* and with seven rivals 9 mV below at 0.8 and 1.2 V"]
     lines += code_checks(conversions, winners)
@@ -279,7 +280,31 @@ def rivals_bench():
               f" + (code_c{tie_conversion} eq {tie[1]}))",
               f"let tie_code = code_c{tie_conversion} - 9*(1 - (vq_c{tie_conversion} gt threshold))",
               'echo "near_tie_valid = $&tie_valid"', 'echo "near_tie_code = $&tie_code"']
+
+    # Print the race's start in each judged conversion: the winner's and the runner-up's latch
+    # currents 2 ns after the latch reset is released, and the winner's over its floor
+    lines += ["", "* latch currents in uA 2 ns after the release, printed only"]
+    for c in conversions:
+        row, winner, kind = plan[c]
+        if kind is None:
+            continue
+        runner_up = max((k for k in range(8) if k != winner), key=row.__getitem__)
+        time = start + c * CONVERSION + 9 * TICK + 2
+        for role, channel in (("winner", winner), ("runner_up", runner_up)):
+            lines.append(f"meas tran latch_{role}_c{c} find {latch_current(channel)} at={time:g}n")
+        lines.append(f"meas tran floor_c{c} find {floor_current(winner)} at={time:g}n")
+        lines += [f"let current = latch_winner_c{c}*1e6", f'echo "latch_current_winner_c{c} = $&current"',
+                  f"let current = latch_runner_up_c{c}*1e6", f'echo "latch_current_runner_up_c{c} = $&current"',
+                  f"let ratio = latch_winner_c{c}/abs(floor_c{c})", f'echo "trip_ratio_c{c} = $&ratio"']
     return lines + footer()
+
+
+def latch_current(channel):
+    return f"@m.xdut.xlatch{channel}.xfc.msky130_fd_pr__nfet_01v8_lvt[id]"
+
+
+def floor_current(channel):
+    return f"@m.xdut.xlatch{channel}.xfloor.msky130_fd_pr__pfet_01v8[id]"
 
 
 # Judged conversions: rivals' level, winner and its level, runner-up and its level, name.
@@ -292,6 +317,7 @@ HEADROOM_PLAN = [
     (0.80, 7, 0.82, 6, 0.80, "0v8"),
     (1.18, 3, 1.20, 4, 1.18, "1v2"),
     (0.80, 1, 1.20, 2, 1.191, "1v2_pair"),
+    (0.80, 6, 1.20, 5, 0.80, "1v2_clear"),
 ]
 HEADROOM_INSTANTS = {"sample": 7 * TICK - 0.3, "compare": 7.5 * TICK + 10}
 COPIED_DEVICES = ["xin", "xtail", "xboost", "xbsw"]
