@@ -6,7 +6,10 @@ PDK's model cards, before any circuit was drawn. Its fixes were read once more. 
 of the plan and the specification added R18 to R21. The first cut was then read at a design
 review of its netlists and of a decision-bench transient at ss_cold with every extractor, latch
 and selector node saved (R22 to R26), and the changed extractor was read once more by a reviewer
-who had no part in it (R27 to R30). Each row gives the failing case, its
+who had no part in it (R27 to R30). The closed design with the drawn array was read at a design
+review of its netlists and of reruns of the failing seeds with the extractor, latch and tail nodes
+saved (R31 to R36), and its mended circuits were read once more by a reviewer who had no part in
+them (R37 to R40). Each row gives the failing case, its
 severity, the fix, and the bench or run that covers it. Bench names are those of
 ``signoff/saawta.toml``.
 
@@ -241,3 +244,95 @@ severity, the fix, and the bench or run that covers it. Bench names are those of
      - Comments corrected. The ``vr`` offset is common to every slice and stays inside the
        headroom window at the four corners (``decision`` at 0.8 V and 1.2 V).
      - ``decision`` headroom prints
+   * - R31
+     - ``make demo`` stopped on a fresh clone, because the macro's configuration names the drawn
+       array's GDS, which only ``make layout`` writes.
+     - the main job does not run for a new user
+     - ``demo`` and ``sim`` build the layout first, as ``crossings`` did, and ``.ci/run`` runs
+       ``make demo`` on its clean clone before ``make check``.
+     - ``.ci/run``
+   * - R32
+     - ss_cold, two inputs 9 mV apart at 1.2 V: ``vs`` rose to 0.44 V while both bright drains sat
+       at 0.53 to 0.54 V, so both input devices ran at 90 to 105 mV of V_DS, and both latches set.
+       ``vr`` was 0.73 V, and the 9.5 kohm load resistors took 0.16 V of the sampled drain.
+     - the resolution fails at the slow, cold corner
+     - The load degeneration is 4.2 kohm with a 0.21 pF MIM bypass on each load's source, the
+       followers are W 12 um, the shifter W 160 um, and ``vr`` is made as 0.63 xr + 0.21 vdd (0.83 V
+       at ss_cold). Long-channel loads were run and cost more headroom than degeneration
+       (``doc/failures.rst``). The headroom bench prints every signal-path device's margin at the
+       end of sampling and 10 ns into the compare phase.
+     - ``headroom`` (own row ``compare_headroom``); ``near_rival_mismatch``
+   * - R33
+     - ff_hot, 0.82 V over 0.80 V after a 1.2 V conversion: every drain rode at 1.81 to 1.83 V and
+       node ``f`` within 0.15 V of the supply, the followers sat under threshold and no latch set.
+     - no decision with a 20 mV lead
+     - The wider shifter and the smaller degeneration keep ``f`` and the winning drain under the
+       supply, so the f source stays saturated with seven rivals 20 mV under a winner at 0.8 V.
+     - ``headroom`` (``f_source`` margins); ``copy_error``; own row ``crowd_rival``
+   * - R34
+     - The latch compared each channel with a fixed 7.5 uA reference from the release on, so every
+       channel above it set at once and none set where a crowd of near rivals kept the winner's
+       share under it.
+     - the 9 mV resolution held only for some patterns
+     - Each latch integrates its follower current, less a floor from ``vbp`` of the same type and
+       length as the f source, on a 4.2 by 4.2 um MIM capacitor held at vdd until the release. The
+       first to trip its detector sets and locks the others out through ``hold``. The fixed
+       references are gone. The release stays at tick 9, because at tick 8 the runner-up crossed
+       only 1.2 to 1.4 ns after the winner at ss_cold under mismatch. The planted latch fault is now
+       the integration capacitor at three times its value, and the model follows the race.
+     - own rows ``crowd_rival`` and ``near_rival_mismatch``; ``rivals_mismatch`` prints the race
+       gap; ``decision_time_model`` (fault ``integration_capacitor``)
+   * - R35
+     - The loop bench's lowest tone was 5 MHz, and at ss_cold and ss_hot the extractor's gain stayed
+       at 0.22 to 0.34 over every tone, so ``phase_margin`` was undecided. The tones saw the state
+       after ``vbn`` had recovered from the boost switches' kick, in which the winner's input device
+       is in triode.
+     - blocks phase_margin and a fault
+     - The loop bench holds the nine top plates and ``vbn`` at their values 30 ns into the compare
+       phase and takes the loop by Tian's method in AC from 1 kHz up, printing the DC gain, the
+       crossing and the margin, or that there is no crossing. The tone method is kept as a check
+       on request (0.02 deg apart at tt). On the smaller degeneration the loop first gave 45 and
+       41 deg at tt and ff_hot. The second pole sat on the tracking mirror's input ``sum``, now
+       at L 0.3 um with two-finger followers on a shared drain, and the load bypass adds phase
+       lead near the crossing.
+     - ``loop`` (row ``phase_margin``); fault ``miller_capacitor``
+   * - R36
+     - The benches printed no operating point of the compare phase, so failures were found only
+       from reruns with saved nodes.
+     - failures invisible in CI's figures
+     - The headroom bench prints every margin, the rivals bench prints the winner's and runner-up's
+       latch currents 2 ns after the release and the winner's trip ratio over its floor, and the
+       near-rival mismatch bench prints the race gap of each seed.
+     - ``headroom``, ``rivals`` and ``rivals_mismatch`` logs
+   * - R37
+     - One input at 1.2 V over seven at 0.8 V, a case the headroom bench did not judge: the winner
+       carries the whole tail, its drain sits about 0.15 V under a shared one, and its input device
+       was 25 mV (ss_cold) and 67 mV (ss_hot) inside triode.
+     - the headroom row missed its worst case
+     - The case is part of ``compare_headroom``, and ``vr`` follows ``xr`` more closely (0.83 V at
+       ss_cold, 0.96 V at ss_hot).
+     - ``headroom`` (row ``compare_headroom``)
+   * - R38
+     - The loop is held 30 ns into the compare phase, after the decisions (16 to 20 ns into it). At
+       10 ns into the compare phase the margin is lower (56.1 deg at tt and 52.0 deg at ff_hot on
+       the circuits before R37), and at ss_hot the state moves too fast there to be held within the
+       bench's 30 mV bound.
+     - the row's state is not the race's
+     - Not mended. The row keeps the instant that the bench has used since the first cut, and the
+       earlier figures are recorded in ``doc/failures.rst``. A loop held during the race needs the
+       compare state to settle before the release, that is a tail bias that the boost switches do
+       not kick.
+     - ``loop`` with ``--at compare_time=52.9n``, run by hand
+   * - R39
+     - The rivals bench printed only codes, and the crowd has no mismatch run.
+     - failures of the crowd invisible
+     - The rivals bench prints the latch currents and the trip ratio of every judged conversion.
+       No mismatch run of the crowd was added.
+     - ``rivals`` logs
+   * - R40
+     - The pending list, the README, the datasheet's model record and the crossings described the
+       fixed-reference latch and the old operating point.
+     - wrong basis for the record
+     - Rewritten from the closing CI run, ``make crossings`` and ``make model-record`` on the
+       present circuits.
+     - ``signoff/pending``; README; ``doc/datasheet.rst``
