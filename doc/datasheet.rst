@@ -13,7 +13,8 @@ reference ``vr``, and the tail current is boosted so that every path carries the
 Each capacitor then holds its own device's gate voltage, threshold included. In the compare
 phase the bottom plates move to the inputs, so the threshold mismatch of the input devices drops
 out of the race. A current-mode maximum extractor with PMOS loads picks the channel with the
-highest gate, a current-comparator latch per channel records it, and a separate two-stage
+highest gate, a latch per channel races the others on its share of the extractor current, and
+a separate two-stage
 Miller follower copies the winning input to ``out``. The conversion control
 (``rtl/saawta_ctrl.sv``) sequences the phases and registers the result.
 
@@ -98,8 +99,9 @@ registered code changes from 3 to 5 at tick 15. Each character is a quarter of a
    * - 7.5
      - ``boost`` falls and ``trk`` rises on the falling clock edge (compare phase).
    * - 9
-     - ``latch_rst`` falls. The first latch to set blocks the other seven and closes its
-       selector switch, and ``out`` starts to follow the winning input.
+     - ``latch_rst`` falls. Each latch integrates its follower current, less a small floor, on a
+       capacitor that was held at ``vdd``. The first to trip sets, blocks the other seven and
+       closes its selector switch, and ``out`` starts to follow the winning input.
    * - 14
      - ``freeze`` holds the latches.
    * - 15
@@ -117,7 +119,7 @@ Reference current
    Sink 10 uA into ``iref`` from a source that stays in compliance with the pin near 0.6 to
    0.7 V (loop bench operating points, four corners). The pin is the gate of the tail mirror and
    carries a 0.8 pF MIM decoupling capacitor. Every bias in the macro is mirrored from this
-   current, the latch references included. No bench runs at another reference current.
+   current, the latch floors included. No bench runs at another reference current.
 
 Inputs
    Drive each input from 5 kohm or less. The benches use exactly 5 kohm with real edges. In every
@@ -182,11 +184,39 @@ difference of every pair, so an offset common to all seeds counts as well.
 Decision time
 ^^^^^^^^^^^^^
 
-At tt and ss_cold the decision time is set by the latch reset that is held until tick 9, plus
-the latch itself. At ss_hot and ff_hot the extractor sets it, and ff_hot is the slowest corner
-because the losing followers leak most there. The decision slows as the winner's lead over
-the runner-up shrinks, and the model bench records it against that lead at 0.8 and 1.2 V (plot
-above, when the run holds it).
+The latches race from the release at tick 9, 12.5 ns after ``az`` falls. Each channel's copy of
+its follower current discharges a node of about 40 fF from ``vdd``, less a floor of about 1.5 uA
+mirrored from the same bias as the extractor's f source, so the ratio of floor to follower current
+holds over the corners. The channel that carries most of the current trips first, about 7 to
+10 ns after the release with a 20 mV lead, and its set blocks the others through ``hold`` within
+about 1 ns. Two inputs 9 mV apart split the extractor current about 55 to 45, and under mismatch
+the runner-up still trips at least 4 ns after the winner, or not before ``freeze`` (race gap in
+the table). The race is slowest at ff_hot, where the losing followers leak most and the gate
+step for inputs near 0.8 V is largest. With seven rivals 9 mV under the winner the winner's
+share is small and the decision takes up to about 30 ns at ff_hot, which is still before
+``freeze``. The decision slows as the winner's lead over the runner-up shrinks, and the model
+bench records it against that lead at 0.8 and 1.2 V (plot above, when the run holds it).
+
+Headroom
+^^^^^^^^
+
+The headroom bench judges every device of the signal path at the end of the sample phase and
+10 ns into the compare phase: the input devices of the winner and the runner-up, the tail and
+boost units, the winner's load and follower halves, those of a runner-up that still shares the
+tail, and the f source. Each margin is V_DS less the larger of the saturation voltage and 4 kT/q.
+The array's devices are read through measuring copies in the bench, because the extracted array
+renumbers them. The cases are seven rivals 20 mV under a winner at 0.8 V and at 1.2 V, two inputs
+9 mV apart at 1.2 V, and one input at 1.2 V over seven at 0.8 V. The worst margin at each corner
+is in the table.
+
+At ss_cold the boost unit and the tail at the end of sampling set the margin. The sampled drain
+is one load V_SG and one degeneration drop under the 1.62 V supply, and the input device's V_GS
+comes off it, whatever ``vr`` is. In the compare phase ``vr`` (0.83 V at ss_cold) divides the
+room between the tails at 0.8 V and the input devices at 1.2 V. A single winner at 1.2 V is the
+hardest case for its input device, because it carries the whole tail and its drain sits lowest.
+At the hot corners the f source sets the margin with seven rivals under a winner at 0.8 V,
+where the winning load carries only about a tenth of the tail current and its V_SG comes close
+to the shifter's.
 
 Output settling
 ^^^^^^^^^^^^^^^
@@ -385,22 +415,27 @@ Headroom at the slow, cold corner
    ss_cold and ff_hot. No fixed sampling reference fits both ends, because a reference that
    keeps the tails saturated at ss_cold cuts off the input devices at ff_hot. saawta makes
    ``vr`` inside the macro from a reference slice, so it follows the sampled drain over the
-   corners (row ``vr`` in the table). The input device is a wide lvt NMOS (W 40 um, L 0.5 um)
-   in weak inversion, the loads are lvt PMOS devices, and the extractor's level shifter is an lvt
-   PMOS diode matched to the followers, because an NMOS shifter does not track them over the
-   corners. The tail headroom at ss_cold is the thinnest margin of the design (table). In the
-   sample phase at ss_cold the tail leaves saturation by about 8 mV, which lowers the sampled
-   current, and this stays open in ``signoff/pending`` (``tail_sampling_headroom``).
+   corners (0.83 V at ss_cold to 1.35 V at ff_hot). The input device is a wide lvt NMOS (W 40 um,
+   L 0.5 um) in weak inversion, the loads are lvt PMOS devices, and the extractor's level shifter
+   is an lvt PMOS diode matched to the followers, because an NMOS shifter does not track them over
+   the corners. The tails at the end of sampling at ss_cold keep the thinnest margin of the
+   design (Headroom, above).
 
 Small beta_P/beta_N
    The 2008 analysis shows that every offset term except the NMOS threshold falls with
    beta_P/beta_N, and that after auto-zero the residual follows the beta mismatch of the input
    devices (section IV, equation 16). saawta keeps the ratio small with wide input devices (W/L
-   80) against loads of W/L 16, whose gm a 9.5 kohm poly resistor (at tt) under each source divides by
-   about 2.4. The loads run in weak or moderate inversion, so their own threshold mismatch
-   cancels through sampling at any compare-to-sample current ratio. Long-channel loads, as the
-   2008 paper advises, were not used: their gate area on the common node ``vc`` broke the
-   extractor loop. The degeneration resistors give the loads their output resistance instead.
+   80) against loads of W/L 16, whose gm a 4.2 kohm poly resistor (at tt) under each source
+   divides. A 0.21 pF MIM capacitor beside each resistor bypasses it near the extractor loop's
+   crossing, for phase lead. The loads run in weak or moderate inversion, so their own threshold
+   mismatch cancels through sampling, although less well than with the 9.5 kohm of an earlier
+   design, which took the tails' headroom at ss_cold. Long-channel loads, as the 2008 paper
+   advises, were run and not kept (headroom bench, extracted array, ``doc/failures.rst``). At
+   W 6 um and L 3 um, in strong inversion, the tails at ss_cold left saturation by 45 mV at the
+   end of sampling. At W 36 um and L 3 um the nine gates put about 8 pF on the common node
+   ``vc``, the winning load was still 80 to 190 mV inside triode 10 ns into the compare phase, and
+   the extractor loop could not be judged. Degeneration gives the loads their output resistance
+   for less headroom than a long channel.
 
 Switches
    At 3.3 V standard transmission gates have ample overdrive. At 1.62 V and -40 C a standard
