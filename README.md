@@ -10,7 +10,7 @@ over -40 to 105 C.
 ```
              5 kohm                x0..x7, xo                fd0..fd7             win0..win7
   in0..in7 ---/\/\---+--> input array ------> maximum extractor ------> 8 winner latches --+
-                     |    (8 slices, output      (loads on vc,           (current compare, |
+                     |    (8 slices, output      (loads on vc,           (current race,    |
                      |     path, reference)       followers to f)         lockout, freeze) |
                      |        ^   ^  vbo                                        ^          |
                      |        |   +-------------------+                rst, hold|          |
@@ -128,7 +128,7 @@ from the conversion control and returns `win0` ... `win7` to it.
 | 1 | `az`, `ref` and `boost` close (sample phase); `done` pulses with the last result, so the inputs may change |
 | 7 | `az` opens; the drivers open `ref` one gate delay later |
 | 7.5 | `boost` opens and `trk` closes (compare phase) |
-| 9 | the latch reset is released; the first latch to set blocks the others |
+| 9 | the latch reset is released; each latch integrates its follower current, and the first to trip blocks the others |
 | 14 | `freeze` holds the latches |
 | 15 | `win[7:0]` is registered and encoded into `code_q`; `valid_q` is set only for a one-hot vector |
 
