@@ -20,7 +20,9 @@ INPUT_EDGE = 1.0
 SETTLE = 25.0
 RAMP = 60.0
 RAMP_TAIL = 5.0
-RAMP_SPAN = 6e-3
+# The ramp spans 10 mV either side of channel 0, so a raw tie of 5 mV still crosses inside it
+# with the drains' lag (seed 39 at ss_hot ties channel 6 near 5 mV above channel 0)
+RAMP_SPAN = 10e-3
 NEIGHBOUR_DROP = 20e-3
 COPY_STEP = 20e-3
 COPY_LEAD_IN = (1.2, 3)

@@ -35,13 +35,15 @@ UNDECIDED_MARGIN = 1.1
 # Time step of the model's race, as in saawta_model.sv
 MODEL_STEP = 0.05
 
-# Steps of out at least this large that come within 1 % of their end by the check set the slew
+# Steps of out at least this large that come within 3 % of their end by the check set the slew
 # rate and the settling time constant. The copy offset is read where out moves less than 0.2 mV in
 # the last 2 ns before the check.
 COPY_STEP_MIN = 0.15
 COPY_CHECK_TICK = READ_TICK
 COPY_SLEWING = (0.8, 0.4)
-COPY_SETTLED = (0.1, 0.01)
+# The time constant is read from 10 % to 3 % of the step left, so a step that a late decision
+# leaves 1 to 3 % short at the check still times the follower (a slowed latch at the slow corners)
+COPY_SETTLED = (0.1, 0.03)
 COPY_STILL = (2.0, 0.2e-3)
 
 FAILED_TIME = 1000.0

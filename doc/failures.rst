@@ -701,3 +701,24 @@ ss_hot, 1.09 V at tt and 1.35 V at ff_hot. The worst margin is then 16.6 mV at s
 unit at the end of sampling, which ``vr`` does not move) and 22.7 mV for the clear winner at
 ss_hot. The larger gate step at ff_hot for inputs near 0.8 V slows the decision there from 22.7
 to 23.7 ns, and the extractor loop at ff_hot moves from 57.6 to 56.2 deg.
+
+A 5 mV tie fell outside the mismatch bench's ramp
+-------------------------------------------------
+
+In the first closing CI run, seed 39 at ss_hot stopped the mismatch bench: channel 6 tied about
+5 mV above channel 0, and its drain difference came within 1.9 mV of zero on the ramp from 6 mV
+below to 6 mV above channel 0 without crossing, because the drains lag the ramp. The bench then
+had no tie for that channel, and every offset row at ss_hot had no value. The ramp now spans
+10 mV either side. Over 40 seeds at ss_hot the offsets are 1.00 to 1.25 mV sigma per channel and
+the pairs within 5.9 mV (``signoff sim signoff/saawta.toml mismatch --corner ss_hot``).
+
+The model bench could not time the copy under the planted latch fault
+---------------------------------------------------------------------
+
+With the integration capacitor at three times its value, every decision at ss_cold and ss_hot
+comes 24 to 38 ns after ``az`` opens, and no copy step came within 1 % of its end by tick 15.7
+(the 200 mV steps stood 1.5 % short). The model bench stopped with no copy step to time, so the
+row had no value at those corners and signoff could not count the fault as caught. The time
+constant is now read from 10 % to 3 % of the step left, and a step qualifies once it is within
+3 % at the check. On the traces of that run the fault's copy then gives 6.3 ns (ss_cold) and
+6.0 ns (ss_hot).

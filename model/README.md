@@ -71,8 +71,8 @@ needs no steps between `az` opening and the release.
 | `share_voltage_v` | V | fit of the decision times, held between 1 and 30 mV |
 | `settling_time_constant_ns` | ns | fit of the decision times, held between 1 ns and the 43.75 ns window |
 | `copy_offset_v` | V | mean of `out` less the winning input at tick 15.7, where `out` moved less than 0.2 mV in the last 2 ns |
-| `copy_slew_rate_v_per_ns` | V/ns | mean slope of `out` from 20 % to 60 % of steps of 0.15 V or more that come within 1 % of their end by tick 15.7 |
-| `copy_time_constant_ns` | ns | mean time from 90 % to 99 % of those steps, over ln 10 |
+| `copy_slew_rate_v_per_ns` | V/ns | mean slope of `out` from 20 % to 60 % of steps of 0.15 V or more that come within 3 % of their end by tick 15.7 |
+| `copy_time_constant_ns` | ns | mean time from 90 % to 97 % of those steps, over ln(10/3) |
 | `supply_current_sample_a` | A | mean supply current while `boost` is high |
 | `supply_current_compare_a` | A | mean supply current while `boost` is low |
 
