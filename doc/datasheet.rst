@@ -322,9 +322,13 @@ It holds two modules. ``saawta_model`` has the pins of the port table (with ``vd
 ``iref``, ``out`` and ``supply_current`` as ``real``) and instantiates ``saawta_ctrl`` and
 ``saawta_analog``, wired as in ``circuits/saawta.spice``. ``saawta_analog`` is the analog core
 alone, with the pins of the subcircuit ``saawta`` and a ``supply_current`` output. It models each
-channel's residual offset, the race (decision time against the winner's lead and the input
-level), the latches with reset and freeze, the copy to ``out`` with its settling and copy error,
-and the supply current.
+channel's residual offset, the extractor's split of the follower current among the eight
+channels, the race of the eight latches from the release (each integrates its share less the
+floor, the first to reach the trip charge sets, and a second that reaches it within the lockout
+delay sets too, so a near tie gives no valid code), reset and freeze, the copy to ``out`` with its
+settling and copy error, and the supply current. The follower current, the floor, the trip
+charge and the latch and lockout delays are measured on the latch devices of the transistor run,
+and only the share voltage and the settling time constant are fitted (``model/README.md``).
 
 Compile the model with the conversion control and your testbench:
 
