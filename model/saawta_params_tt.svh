@@ -3,16 +3,16 @@
 // signoff sim signoff/saawta.toml model --corner tt
 
 localparam real residual_offset_sigma_v = 0.002;
-localparam real follower_current_0v8_a = 1.57814e-05;
-localparam real follower_current_1v2_a = 1.63605e-05;
-localparam real floor_current_a = 1.3988e-06;
-localparam real trip_charge_fc = 42.3066;
-localparam real latch_delay_ns = 0.568118;
-localparam real lockout_delay_ns = 0.679526;
-localparam real share_voltage_v = 0.00292333;
+localparam real follower_current_0v8_a = 1.58103e-05;
+localparam real follower_current_1v2_a = 1.62504e-05;
+localparam real floor_current_a = 1.34254e-06;
+localparam real trip_charge_fc = 42.2826;
+localparam real latch_delay_ns = 0.579892;
+localparam real lockout_delay_ns = 0.685474;
+localparam real share_voltage_v = 0.00317369;
 localparam real settling_time_constant_ns = 43.75;
-localparam real copy_offset_v = -2.45525e-05;
-localparam real copy_slew_rate_v_per_ns = 0.0238847;
-localparam real copy_time_constant_ns = 3.34428;
-localparam real supply_current_sample_a = 0.000605737;
-localparam real supply_current_compare_a = 0.000327727;
+localparam real copy_offset_v = -3.12127e-05;
+localparam real copy_slew_rate_v_per_ns = 0.0237608;
+localparam real copy_time_constant_ns = 3.60111;
+localparam real supply_current_sample_a = 0.000629741;
+localparam real supply_current_compare_a = 0.000318016;
