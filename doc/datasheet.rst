@@ -188,7 +188,7 @@ The latches race from the release at tick 9, 12.5 ns after ``az`` falls. Each ch
 its follower current discharges a node of about 40 fF from ``vdd``, less a floor of about 1.5 uA
 mirrored from the same bias as the extractor's f source, so the ratio of floor to follower current
 holds over the corners. The channel that carries most of the current trips first, about 7 to
-10 ns after the release with a 20 mV lead, and its set blocks the others through ``hold`` within
+11 ns after the release with a 20 mV lead, and its set blocks the others through ``hold`` within
 about 1 ns. Two inputs 9 mV apart split the extractor current about 55 to 45, and under mismatch
 the runner-up still trips at least 4 ns after the winner, or not before ``freeze`` (race gap in
 the table). The race is slowest at ff_hot, where the losing followers leak most and the gate
@@ -230,9 +230,10 @@ Supply current
 ^^^^^^^^^^^^^^
 
 The supply current row is the average over conversions at 10 MS/s at tt (``function`` bench).
-The other corners come from the same bench's log. The maximum extractor (about 215 uA at tt) and
-the output follower (about 120 uA) take most of it, according to the loop bench's
-operating-point prints in the same run. The nine tails share ``ib`` of 40 uA in the compare
+The other corners come from the same bench's log. In the compare phase at tt the array, the
+maximum extractor, the bias, the drivers and the latches together draw about 170 uA and the
+output follower about 120 uA, according to the loop bench's operating-point prints in the same
+run. The nine tails share ``ib`` of 40 uA in the compare
 phase and 4.5 times as much while sampling, and the reference path draws about 20 uA at all
 times.
 

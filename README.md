@@ -25,44 +25,47 @@ over -40 to 105 C.
 
 ## Results
 
-Every figure below comes from one whole CI run of commit 0d8bb84 on a fresh clone (`make check`,
-27 minutes 50 seconds on 8 cores): `signoff run signoff/saawta.toml` ended SIGNOFF OPEN, with
-every failure on `signoff/pending`, and `signoff run signoff/wta_array.toml` ended SIGNOFF PASS.
-The input array is simulated from its extracted layout (Magic, capacitance only) in every bench,
-and the other blocks from their schematics. Each bench runs at the four corners of the limits file
-with the conversion control as RTL in ngspice's d_cosim, and the mismatch rows take 40 fixed
-seeds at each corner. The worst corner is named.
+Every figure below comes from one whole CI run of commit 8ec50a9 on a fresh clone (`.ci/run` with
+an empty HOME, 29 minutes 55 seconds on 8 cores, of which `make demo` and the tests took about a
+minute): `signoff run signoff/saawta.toml` and `signoff run signoff/wta_array.toml` both ended
+SIGNOFF PASS. The input array is simulated from its extracted layout (Magic, capacitance only) in
+every bench, and the other blocks from their schematics. Each bench runs at the four corners of
+the limits file with the conversion control as RTL in ngspice's d_cosim, and the mismatch rows
+take 40 fixed seeds at each corner. The worst corner is named.
 
 | Row | Limit | Result (extracted array) | Worst at | Bench run |
 |---|---|---|---|---|
 | function_typical | each of 8 channels wins | 8 of 8 | tt | `function` |
 | function_corners | each of 8 channels wins | 8 of 8 at every corner | all | `function` |
-| supply_current | at most 600 uA at tt | 499 uA | tt | `function` |
-| decision_time | at most 25 ns | 18.1 ns (13.2 to 15.9 ns at the other corners) | ff_hot | `decision` |
+| supply_current | at most 600 uA at tt | 443 uA (385 to 509 uA at the other corners) | tt | `function` |
+| decision_time | at most 25 ns | 23.7 ns (19.7 to 21.5 ns at the other corners) | ff_hot | `decision` |
 | hundred_cycles | 100 of 100 | 100 at every corner | all | `sequence` |
-| offset_sigma_ch0..7 | at most 2 mV (stretch 1 mV) | 1.00 mV (stretch missed on channel 6 by 0.002 mV) | ff_hot | `mismatch`, 40 seeds |
-| copy_error | at most 15 mV in every seed | missed: no latch in seed 32; 15.0 mV in seed 34 and 6.6 mV at most in the other 158 seed-runs | ff_hot | `mismatch`, 40 seeds |
-| phase_margin | at least 50 deg, worst of the extractor and the output follower | not decided at ss_cold and ss_hot (extractor loop gain under 1 at every tone); 75.6 deg (tt) and 62.7 deg (ff_hot), both set by the output follower; extractor 105.1 deg (tt) and 69.7 deg (ff_hot) | ff_hot | `loop` |
+| offset_sigma_ch0..7 | at most 2 mV (stretch 1 mV) | 1.25 mV (stretch missed at every corner but ss_cold) | ss_hot | `mismatch`, 40 seeds |
+| copy_error | at most 15 mV in every seed | 8.8 mV, every one of 160 seed-runs decided | ss_cold | `mismatch`, 40 seeds |
+| phase_margin | at least 50 deg, worst of the extractor and the output follower | 56.1 deg, set by the extractor (60.5 deg at tt); follower 62.7 deg or more | ff_hot | `loop` |
 | startup | first or second conversion right | first | all | `startup` |
-| model_agreement | at most 15 % | 10.0 % (3.1 to 4.6 % at the other corners) | ff_hot | `model` |
-| decision_time_model | at most 25 ns | 15.9 ns (13.6 to 15.5 ns at the other corners) | ff_hot | `model` |
+| model_agreement | at most 15 % | 6.9 % (3.4 to 4.3 % at the other corners) | ss_cold | `model` |
+| decision_time_model | at most 25 ns | 23.4 ns (19.1 to 20.6 ns at the other corners) | ff_hot | `model` |
 | logic_bench | 0 failures | 0 of 88 checks failed | one run | `logic` (Icarus) |
 | reset_test | 0 unknown outputs | 0 | one run | `reset` (Icarus) |
 | route_violations | 0 | 0 | one run | `flow` (OpenROAD, sky130hd) |
 | slack | at least 0 ns with a 5 % derate | 0.185 ns (hold, fast corner) | one run | `flow` |
 | close_rival (own row) | both orders right | 2 of 2 at every corner | all | `rivals` |
 | near_rival (own row) | both orders right | 2 of 2 at every corner | all | `rivals` |
-| near_rival_mismatch (own row) | both orders right in every seed | missed: 34 of 40 seeds at ss_cold, 39 of 40 at ff_hot | ss_cold | `rivals_mismatch`, 40 seeds |
-| offset_pair_I_J (own rows) | mean and 3 sigma within 9 mV | within 4.6 mV | ss_hot | `mismatch`, 40 seeds |
-| out_hold (own row) | within 15 mV from done to the next decision | 3.3 mV; out settles 20 to 26 ns after valid | ff_hot | `hold` |
+| crowd_rival (own row) | winner 9 mV over seven rivals at 0.8 and 1.2 V | 2 of 2 at every corner | all | `rivals` |
+| near_rival_mismatch (own row) | both orders right in every seed | 40 of 40 seeds at ss_cold and at ff_hot; smallest race gap 4.1 ns | ff_hot | `rivals_mismatch`, 40 seeds |
+| compare_headroom (own row) | every signal-path device saturated, at least 0 mV | 17 mV (boost unit at the end of sampling) | ss_cold | `headroom` |
+| offset_pair_I_J (own rows) | mean and 3 sigma within 9 mV | within 5.9 mV | ss_hot | `mismatch`, 40 seeds |
+| out_hold (own row) | within 15 mV from done to the next decision | 3.5 mV; out settles 20 to 26 ns after valid | ff_hot | `hold` |
 | array_function (wta_array) | each of 8 channels wins | 8 of 8 at every corner; DRC and LVS clean | all | `array` |
 
-The planted faults of `signoff/saawta.toml` were run in the same CI: the early `trk` fails
-`logic_bench` and the narrow latch reference fails `decision_time_model` (30.6 ns at ff_hot), so
-signoff counts both caught. The Miller capacitor at a tenth takes the output follower to -7.0 deg
-at tt, but signoff counts it as caught only once `phase_margin` passes whole without it, so it
-stands on the pending list. The layout fault of `signoff/wta_array.toml` (one input device drawn
-with the wrong finger count) is caught by LVS.
+Two inputs 2 mV apart at 1.2 V gave a valid code for one of them at every corner (`rivals`,
+printed without a row). The planted faults were run in the same CI and signoff counts each one
+caught: the early `trk` fails `logic_bench` (10 failures), the integration capacitor at three
+times its value fails `decision_time_model` (27.2 to 35.9 ns), the Miller capacitor at a tenth
+takes the output follower to -0.4 to -11.2 deg and fails `phase_margin`, and the input device of
+one slice drawn with the wrong finger count fails the array's LVS. The only open item is the
+stretch offset (`signoff/pending`).
 
 The short benches were also run once, outside CI, at the crossings of the ranges that the locked
 corners leave out (`make crossings`, extracted array, nominal devices): fast and hot at 1.62 V,
