@@ -68,17 +68,19 @@ one slice drawn with the wrong finger count fails the array's LVS. The only open
 stretch offset (`signoff/pending`).
 
 The short benches were also run once, outside CI, at the crossings of the ranges that the locked
-corners leave out (`make crossings`, extracted array, nominal devices): fast and hot at 1.62 V,
-slow and cold with low resistors and capacitors, and fast and hot with high ones.
+corners leave out (`make crossings` on commit 8ec50a9, extracted array, nominal devices): fast and
+hot at 1.62 V, slow and cold with low resistors and capacitors, and fast and hot with high ones.
+Every row of those benches holds there.
 
 | Bench | ff_hot_1v62 | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|
-| `function` (channels won, supply current) | 8, 534 uA | 8, 436 uA | 8, 564 uA |
+| `function` (channels won, supply current) | 8, 477 uA | 8, 388 uA | 8, 508 uA |
 | `startup` (first right conversion) | 1 | 1 | 1 |
-| `rivals` (close and near, both orders) | 2 and 2 | 2 and 2 | 2 and 2 |
-| `hold` (out_hold) | 1.8 mV | 1.6 mV | 2.4 mV |
+| `rivals` (close, near and crowd, 2 mV tie valid) | 2, 2, 2, yes | 2, 2, 2, yes | 2, 2, 2, yes |
+| `hold` (out_hold) | 1.5 mV | 1.0 mV | 2.1 mV |
+| `headroom` (compare_headroom) | 29 mV | 34 mV | 31 mV |
 | `loop`, output follower | 62.5 deg | 72.4 deg | 79.8 deg |
-| `loop`, extractor | not decided (gain 0.66 at 5 MHz) | not decided (gain 0.66 at 5 MHz) | 77.3 deg at 71 MHz |
+| `loop`, extractor | 65.3 deg at 115 MHz | 69.8 deg at 135 MHz | 61.5 deg at 146 MHz |
 
 The drawn array is 249 by 66 um (16,509 um2) and carries 1.55 pF of extracted wiring
 capacitance. Its picture is `doc/wta_array_layout.png`.
