@@ -356,52 +356,52 @@ Long record on the model
 
 ``make model-record`` characterises each corner with the model bench and then runs 10,000
 conversions on the model with random inputs over 0.8 to 1.2 V and a random winner lead of 9 mV or
-more, with the residual offsets of seed 1 drawn at the specification's 2 mV sigma (twice the
-measured sigma, because a 40-seed run does not fit in the bench). It counts a code as wrong when
-it names another channel and as invalid when no single latch sets. The figures below are from one
-run of ``make model-record`` on the extracted array with the other blocks as schematics, before
-the CI run that the characteristics name.
+more, with the residual offsets of seed 1 drawn at the specification's 2 mV sigma (1.6 times the
+worst measured sigma, because a 40-seed run does not fit in the bench). It counts a code as wrong
+when it names another channel and as invalid when no single latch sets or two latches set. The
+figures below are from one run of ``make model-record MODEL_RUNS=build/signoff/saawta``, which
+takes its parameters from the model bench of the CI run that the characteristics name.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 16 16 16 18 18
 
    * - Corner
      - Right
      - Wrong
      - Invalid
      - Smallest lead that failed
+     - Slowest right decision
    * - tt
-     - 9,997
+     - 10,000
      - 0
-     - 3
-     - 9.35 mV
+     - 0
+     - none
+     - 35.2 ns
    * - ss_cold
+     - 10,000
+     - 0
+     - 0
+     - none
+     - 35.1 ns
+   * - ss_hot
      - 9,997
      - 0
      - 3
-     - 9.35 mV
-   * - ss_hot
-     - 9,995
-     - 0
-     - 5
-     - 9.35 mV
+     - 9.05 mV
+     - 36.2 ns
    * - ff_hot
-     - 9,919
+     - 9,998
      - 0
-     - 81
-     - 9.04 mV
+     - 2
+     - 9.05 mV
+     - 40.0 ns
 
-No corner gave a wrong code, but every corner gave invalid codes, so the record is not clean.
-All of them come from leads near 9 mV, where the winner's lead less the residual offsets leaves the winner
-too small a share of the extractor current to set its latch before ``freeze``. The transistor
-runs of the model bench show the same limit with nominal devices. With the seven other inputs all
-9 to 14 mV below the winner, no decision comes before ``freeze`` at ff_hot (14 mV at 1.2 V is
-the exception, at 27.5 ns), and 5 mV gives no decision at any corner. With a single near rival
-and six inputs far below, 9 mV decides in about 13 ns at ff_hot (``near_rival`` row). The
-9 mV resolution therefore holds between two inputs that stand above the rest, as on the flank of
-a laser line, and not when many pixels sit within a few millivolts of the peak at the fast, hot
-corner.
+No corner gave a wrong code. The five invalid codes at the hot corners all come from leads near
+9 mV, where the residual offsets of seed 1 bring two channels within the lockout delay of each
+other, so both latches set. The slowest right decisions, near 40 ns at ff_hot, come from a
+small lead over a crowd of near rivals and still fall before ``freeze`` (43.75 ns after ``az``
+opens).
 
 Changes from the 3.3 V design
 -----------------------------
