@@ -397,9 +397,11 @@ takes its parameters from the model bench of the CI run that the characteristics
      - 9.05 mV
      - 40.0 ns
 
-No corner gave a wrong code. The five invalid codes at the hot corners all come from leads near
-9 mV, where the residual offsets of seed 1 bring two channels within the lockout delay of each
-other, so both latches set. The slowest right decisions, near 40 ns at ff_hot, come from a
+No corner gave a wrong code. The five invalid codes at the hot corners come from leads of 9.05
+to 9.69 mV over the runner-up, which the residual offsets of seed 1 (drawn at 2 mV) shrink
+further. In four of them a second latch reached its trip charge within the lockout delay of the
+first, so ``valid`` rose and fell again, and in the fifth (ff_hot, two rivals within 0.6 mV of
+each other 9.35 mV under the winner) no single latch set before ``freeze``. The slowest right decisions, near 40 ns at ff_hot, come from a
 small lead over a crowd of near rivals and still fall before ``freeze`` (43.75 ns after ``az``
 opens).
 
