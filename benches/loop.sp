@@ -254,7 +254,7 @@ foreach level 0.8 1.2
     let follower_phase_margin = -180
   end
 
-  * benches/loop_step.py folds both levels into phase_margin
+  * benches/loop_gain.py folds both levels into phase_margin
   print follower_dc_sign follower_dc_gain_db follower_ugf_mhz follower_phase_margin
 end
 

@@ -140,7 +140,7 @@ def test_extractor_margin_or_its_reason():
 
 def test_a_post_log_with_neither_fails(tmp_path):
     path = tmp_path / "post.log"
-    path.write_text("loop_step:    5.0 MHz  |T|    1.3  phase  -20.0 deg\n")
+    path.write_text("loop_gain:    5.0 MHz  |T|    1.3  phase  -20.0 deg\n")
     with pytest.raises(plots.InputError):
         plots.extractor_margin(path)
 
