@@ -36,7 +36,7 @@ xbuf_inp buf_mirror vr_set buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=
 xbuf_inn vr vr buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 xbuf_mirror buf_mirror buf_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 xbuf_load vr buf_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-* lvt pair, for vr down to 0.78 V at ss_cold
+* lvt pair, for vr down to 0.83 V at ss_cold
 xvr_decap vr vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 * 5.9 pF against the 4.7 pF of the nine bottom plates that switch
 
