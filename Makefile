@@ -6,13 +6,19 @@ CROSSINGS := benches/crossings.toml
 BENCH ?= function
 CORNER ?= tt
 JOBS ?= $(shell nproc)
-PYTHON ?= python3
+
+# Python packages live in a virtual environment, because a system Python may refuse pip
+# (PEP 668). Its python3 comes first on PATH, so the command benches run in it too.
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+PYTHON_PACKAGES := numpy matplotlib pytest
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 include rtl/rtl.mk
 include doc/doc.mk
 include model/model.mk
 
-.PHONY: all demo sim test check benches layout layout-plot crossings clean
+.PHONY: all venv demo sim test check benches layout layout-plot crossings clean
 
 all: rtl
 
@@ -23,15 +29,24 @@ demo: rtl layout
 	@tail -n 1 build/demo.log
 
 # Run one bench at one corner
-sim: rtl layout
+sim: venv rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
 
+# Make the virtual environment with the packages that the scripts import
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet $(PYTHON_PACKAGES)
+	touch $@
+
 # Run the project's own tests
-test:
+test: venv
 	$(PYTHON) -m pytest -v tests
 
 # Rewrite the generated conversion benches
-benches:
+benches: venv
 	$(PYTHON) tools/make_benches.py
 
 # Draw the input array with the kit's device generators
@@ -47,12 +62,12 @@ layout-plot: layout
 	$(PYTHON_EXE) doc/wta_array_layout.py build/layout/wta_array.gds doc/wta_array_layout.png
 
 # Run each block's shortest benches at the crossings that the locked corners leave out
-crossings: rtl layout
+crossings: venv rtl layout
 	signoff sim $(CROSSINGS) loop function startup rivals hold headroom --corner ff_hot_1v62,ss_cold_low_rc,ff_hot_high_rc \
 		-j $(JOBS) --out build/crossings
 
 # Run the tests, then the whole sign-off of both configurations, then list what is still open
-check: rtl test layout
+check: venv rtl test layout
 	@status=0; \
 	signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
 	signoff run $(ARRAY_CONFIG) -j $(JOBS) || status=$$?; \

@@ -148,12 +148,12 @@ xdrivers ext_vdd 0 ext_az ext_ref ext_trk ext_boost ext_lrst ext_frz
 + ext_fw0 ext_fw1 ext_fw2 ext_fw3 ext_fw4 ext_fw5 ext_fw6 ext_fw7
 + ext_az_n ext_az_p ext_ref_n ext_ref_p ext_trk_n ext_trk_p ext_bst ext_rst ext_hold ext_any wta_drivers
 xarray ext_vdd 0 ext_in0 ext_in1 ext_in2 ext_in3 ext_in4 ext_in5 ext_in6 ext_in7 ext_vbo ext_vr
-+ ext_x0 ext_x1 ext_x2 ext_x3 ext_x4 ext_x5 ext_x6 ext_x7 ext_xo ext_xr ext_vs ext_iref
++ ext_x0 ext_x1 ext_x2 ext_x3 ext_x4 ext_x5 ext_x6 ext_x7 ext_xo ext_xr ext_vs ext_iref ext_vbb
 + ext_az_n ext_az_p ext_ref_n ext_ref_p ext_trk_n ext_trk_p ext_bst wta_array
 xextractor ext_vdd 0 ext_x0 ext_x1 ext_x2 ext_x3 ext_x4 ext_x5 ext_x6 ext_x7 ext_xo
 + ext_g0 ext_x1 ext_x2 ext_x3 ext_x4 ext_x5 ext_x6 ext_x7 ext_vbp
 + ext_fd0 ext_fd1 ext_fd2 ext_fd3 ext_fd4 ext_fd5 ext_fd6 ext_fd7 wta_extractor
-xbias ext_vdd 0 ext_iref ext_xr ext_vbp ext_ibn ext_vr wta_bias
+xbias ext_vdd 0 ext_iref ext_xr ext_vbp ext_ibn ext_vr ext_vbb wta_bias
 
 * latches held clear as the extractor's loads
 xlatch0 ext_vdd 0 ext_fd0 ext_vbp ext_rst ext_hold ext_fw0 wta_latch

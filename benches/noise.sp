@@ -49,11 +49,11 @@ rfrz frz_source frz 1k noisy=0
 * array, extractor, bias, and the latches held clear as the extractor's loads
 xdrivers vdd 0 az ref trk boost lrst frz w0 w1 w2 w3 w4 w5 w6 w7
 + az_n az_p ref_n ref_p trk_n trk_p bst rst hold any wta_drivers
-xarray vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 vbo vr x0 x1 x2 x3 x4 x5 x6 x7 xo xr vs iref
+xarray vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 vbo vr x0 x1 x2 x3 x4 x5 x6 x7 xo xr vs iref vbb
 + az_n az_p ref_n ref_p trk_n trk_p bst wta_array
 xextractor vdd 0 x0 x1 x2 x3 x4 x5 x6 x7 xo x0 x1 x2 x3 x4 x5 x6 x7 vbp
 + fd0 fd1 fd2 fd3 fd4 fd5 fd6 fd7 wta_extractor
-xbias vdd 0 iref xr vbp ibn vr wta_bias
+xbias vdd 0 iref xr vbp ibn vr vbb wta_bias
 ribn ibn 0 50k noisy=0
 xlatch0 vdd 0 fd0 vbp rst hold w0 wta_latch
 xlatch1 vdd 0 fd1 vbp rst hold w1 wta_latch

@@ -7,8 +7,8 @@
 xdrivers vdd vss az ref trk boost lrst frz win0 win1 win2 win3 win4 win5 win6 win7
 + az_n az_p ref_n ref_p trk_n trk_p bst rst hold any wta_drivers
 
-* input array, tails biased from the iref diode
-xarray vdd vss in0 in1 in2 in3 in4 in5 in6 in7 vbo vr x0 x1 x2 x3 x4 x5 x6 x7 xo xr vs iref
+* input array, tails biased from the iref diode, boost units from their own line
+xarray vdd vss in0 in1 in2 in3 in4 in5 in6 in7 vbo vr x0 x1 x2 x3 x4 x5 x6 x7 xo xr vs iref vbb
 + az_n az_p ref_n ref_p trk_n trk_p bst wta_array
 
 * maximum extractor
@@ -30,7 +30,7 @@ xfollower vdd vss ibn in0 in1 in2 in3 in4 in5 in6 in7 win0 win1 win2 win3 win4 w
 + any vbo out out wta_follower
 
 * bias and vr
-xbias vdd vss iref xr vbp ibn vr wta_bias
+xbias vdd vss iref xr vbp ibn vr vbb wta_bias
 
 * estimated wire loads, output-path plate to the follower; the array's own rails come
 * with its extraction

@@ -1,17 +1,29 @@
 * Bias and sampling reference
 
-.subckt wta_bias vdd vss iref xr vbp ibn vr
+.subckt wta_bias vdd vss iref xr vbp ibn vr vbb
 
 * reference diode, its drain is the tail bias vbn
 xdiode iref iref vss vss sky130_fd_pr__nfet_01v8 w=13.5 l=2 ad=3.92 as=3.92 pd=27.58 ps=27.58 nf=1
 * 10 uA, the density of a 4.44 uA tail unit of W 6
-xvbn_decap iref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* holds vbn against the boost switches' drain kicks
+xvbn_decap iref vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+* 6.3 pF. When the compare phase starts, vs steps by up to 0.4 V and the tails' drain coupling
+* (about 45 fF) pulls vbn with it, and the diode's 100 uS restores it. At 0.8 pF vbn was still
+* recovering by 4.5 mV at ff_hot between the latch release and freeze. A larger plate both
+* shrinks the step and slows the recovery, so the move inside that window falls as its square.
 
 * PMOS bias line
 xpsink vbp iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
 xpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 * one 4.44 uA unit of W 20 L 1
+
+* boost gate line, its own diode fed from the PMOS line
+xbsrc vbb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58 nf=1
+* 40 uA, at the density of the reference diode, so vbb sits at vbn
+xbdiode vbb vbb vss vss sky130_fd_pr__nfet_01v8 w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58 nf=1
+* The boost gates (3.1 pF) take a kick of about 45 mV at each phase change, and only the end
+* of the sample phase counts, because the boost units are off in the compare phase. The
+* diode's gm settles the line within the 37.5 ns sample phase, so the gates are its only
+* decoupling: more capacitance would slow it more than it cuts the kick.
 
 * follower bias, 10 uA out of ibn
 xibn ibn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58 nf=1

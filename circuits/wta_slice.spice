@@ -1,6 +1,6 @@
 * Auto-zeroed input slice
 
-.subckt wta_slice vdd vss in vr x vs vbn az_n az_p ref_n ref_p trk_n trk_p bst
+.subckt wta_slice vdd vss in vr x vs vbn vbb az_n az_p ref_n ref_p trk_n trk_p bst
 
 * input device, gate on the top plate
 xin x top vs vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
@@ -29,7 +29,9 @@ xtail vs vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps
 * long for output resistance, W/L 3 for a 0.1 V saturation voltage
 
 * boost unit, 3.5 times the base, switched at its drain
-xboost boost_drain vbn vss vss sky130_fd_pr__nfet_01v8 w=21 l=2 ad=6.09 as=6.09 pd=42.58 ps=42.58 nf=1
+* Its gate is on a line of its own, because its drain falls to ground at every compare phase
+* and the gate charge that this takes would otherwise come out of the tails' bias.
+xboost boost_drain vbb vss vss sky130_fd_pr__nfet_01v8 w=21 l=2 ad=6.09 as=6.09 pd=42.58 ps=42.58 nf=1
 xbsw vs bst boost_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 .ends wta_slice

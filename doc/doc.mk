@@ -9,8 +9,7 @@ NOISE_FIGURES := poly_noise_ratio switch_trk_noise_ratio switch_az_noise_ratio s
 .PHONY: datasheet noise
 
 # Redraw the plots and doc/characteristics.rst from one sign-off run
-datasheet:
-	$(PYTHON) -m pip install --quiet matplotlib
+datasheet: venv
 	$(PYTHON) doc/datasheet_plots.py $(DATASHEET_RUN) --name "$(DATASHEET_NAME)"
 
 # Estimate the input-referred noise at tt from .noise and the sampled noise. ngspice exits

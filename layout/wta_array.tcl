@@ -9,10 +9,11 @@ set slices 12
 set left -4.5
 set right [expr {$slices * $pitch + 4.5}]
 
-# Rail centres (m2), by band
+# Rail centres (m2), by band. vbb runs through the boost units' gate contacts. bst lies between
+# vs and vdd, because beside vbn its full swing kicked the tail bias by 15 mV through 20 fF.
 array set rail {
     A.vss 0.7
-    B.vss 10.1  B.vbn 11.0  B.bst 11.9  B.vs 12.8  B.vdd 13.7
+    B.vbb 9.275 B.vss 10.1  B.vbn 11.0  B.vs 11.9  B.bst 12.8  B.vdd 13.7
     C.vss 27.1
     D.vss 33.65 D.az_n 34.55 D.ref_n 35.45 D.trk_n 36.35 D.vr 37.25
     D.trk_p 38.15 D.ref_p 39.05 D.az_p 39.95 D.vdd 40.85
@@ -188,7 +189,8 @@ proc slice {x0 nets {fingers 4}} {
     strap [list $s1 $b0 $b2] [lindex $strap_t 1]
     stub $x_tail [gate_y $nf_std 6 $row_t] B [dict get $nets vbn]
     stub $x_bsw [gate_y $nf_std 4 $row_t] B [dict get $nets bst]
-    stub $x_boost [gate_y $nf_std 7 $row_t] B [dict get $nets vbn]
+    set vbb [dict get $nets vbb]
+    if {$vbb eq "vbb"} { via1 $x_boost $rail(B.vbb) } else { stub $x_boost [gate_y $nf_std 7 $row_t] B $vbb }
 
     # Input device, fingers of 10 um with sources on alternate columns
     set lvt_n sky130_fd_pr__nfet_01v8_lvt
@@ -316,9 +318,9 @@ foreach {vss_x vdd_x} [list -1.5 -3.0 [expr {$right - 3.0}] [expr {$right - 1.5}
 }
 
 # End dummies off with their plates held; the reference path samples on its own source node
-set channel {vs vs vbn vbn bst bst az_n az_n az_p az_p ref_n ref_n ref_p ref_p trk_n trk_n trk_p trk_p}
-set dummy {vs vss vbn vss bst vss az_n vdd az_p vss ref_n vdd ref_p vss trk_n vss trk_p vdd x vss in vr}
-set reference {vs local vbn vbn bst vdd az_n vdd az_p vss ref_n vdd ref_p vss trk_n vss trk_p vdd x xr in vr}
+set channel {vs vs vbn vbn vbb vbb bst bst az_n az_n az_p az_p ref_n ref_n ref_p ref_p trk_n trk_n trk_p trk_p}
+set dummy {vs vss vbn vss vbb vss bst vss az_n vdd az_p vss ref_n vdd ref_p vss trk_n vss trk_p vdd x vss in vr}
+set reference {vs local vbn vbn vbb vbb bst vdd az_n vdd az_p vss ref_n vdd ref_p vss trk_n vss trk_p vdd x xr in vr}
 
 set order [list $dummy]
 for {set k 0} {$k < 8} {incr k} { lappend order [dict merge $channel [list x x$k in in$k]] }
@@ -331,7 +333,7 @@ foreach nets $order {
 
 # Port labels on the rails, at the left end
 set x_label [expr {$left + 0.8}]
-foreach {text name} {vss A.vss vdd E.vdd vbn B.vbn bst B.bst vs B.vs vr D.vr
+foreach {text name} {vss A.vss vdd E.vdd vbn B.vbn vbb B.vbb bst B.bst vs B.vs vr D.vr
                      az_n D.az_n az_p D.az_p ref_n D.ref_n ref_p D.ref_p trk_n D.trk_n trk_p D.trk_p} {
     label_on m2 $x_label $rail($name) $text
 }

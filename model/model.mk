@@ -9,7 +9,7 @@ MODEL_RUNS ?=
 .PHONY: model-record model-test
 
 # Record 10,000 random conversions on the model at each corner's parameters
-model-record: rtl
+model-record: venv rtl
 	@mkdir -p build/model
 	@rm -f build/model/record.txt
 	@for corner in $(MODEL_CORNERS); do \

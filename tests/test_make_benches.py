@@ -19,7 +19,7 @@ CONVERSION = make_benches.CONVERSION
 RELEASE = 20.0
 STARTUP_RELEASE = 500.0
 STUB_VECTORS = {"v(vdd)", "i(vdd)", "v(code_q0)", "v(code_q1)", "v(code_q2)", "v(valid_q)",
-                "v(valid)", "v(xdut.az_n)"}
+                "v(valid)", "v(xdut.az_n)", "v(iref)"}
 
 
 def step_source(name, node, changes, initial=0.0):
@@ -255,6 +255,55 @@ def test_conversion_without_decision_counts_as_1000(tmp_path, decision_bench, un
     sources.update(decision_sources(delays, DECISION_START))
     log = run_deck(tmp_path, "decision", stub_deck(bench, "decision_time", sources))
     assert printed(log).get("decision_time") == 1000, log
+
+
+def tail_bias_move(folder, bench, winners, steps, omit=()):
+    """Decision bench stand-in whose tail bias steps by each (conversion, tick, mV) from 650 mV."""
+    print(f"decision bench stand-in with tail bias steps {steps}")
+    sources = code_sources(winners, DECISION_START)
+    sources.update(decision_sources([15.0] * DECISION_COUNT, DECISION_START))
+    changes = []
+    level = 0.65
+    for conversion, tick, step in sorted(steps):
+        level += step / 1000
+        changes.append((DECISION_START + conversion * CONVERSION + tick * TICK, level))
+    sources["iref"] = step_source("viref", "iref", changes, initial=0.65)
+    lines = stub_deck(bench, "tail_bias_move", sources, omit=omit)
+    log = run_deck(folder, "decision", lines)
+    return log, printed(log)
+
+
+def test_tail_bias_move_inside_the_race(tmp_path, decision_bench):
+    bench, winners = decision_bench
+    log, values = tail_bias_move(tmp_path, bench, winners, [(3, 11, -2.0)])
+    assert not errors(log), log
+    assert values["tail_bias_move"] == pytest.approx(2.0, abs=0.05)
+    assert values["tail_bias_move_c3"] == pytest.approx(2.0, abs=0.05)
+    assert values["tail_bias_move_c4"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_tail_bias_move_outside_the_race_is_left_out(tmp_path, decision_bench):
+    bench, winners = decision_bench
+    release, freeze = make_benches.RELEASE_TICK, make_benches.FREEZE_TICK
+    steps = [(2, release - 1, -40.0), (2, freeze + 0.5, 40.0), (5, 12, 3.0)]
+    log, values = tail_bias_move(tmp_path, bench, winners, steps)
+    assert not errors(log), log
+    assert values["tail_bias_move_c2"] == pytest.approx(0.0, abs=0.05)
+    assert values["tail_bias_move"] == pytest.approx(3.0, abs=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(2.0, 5.0), (5.0, -2.0)])
+def test_tail_bias_move_takes_the_worst(tmp_path, decision_bench, first, second):
+    bench, winners = decision_bench
+    log, values = tail_bias_move(tmp_path, bench, winners, [(1, 10, first), (7, 13, second)])
+    assert not errors(log), log
+    assert values["tail_bias_move"] == pytest.approx(max(abs(first), abs(second)), abs=0.05)
+
+
+def test_tail_bias_move_without_the_bias_fails(tmp_path, decision_bench):
+    bench, winners = decision_bench
+    log, values = tail_bias_move(tmp_path, bench, winners, [(3, 11, -2.0)], omit=("iref",))
+    assert errors(log) or values.get("tail_bias_move", 1e6) > 1000, log
 
 
 # startup bench

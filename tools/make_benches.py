@@ -11,6 +11,8 @@ CLOCK_DELAY = 1.0
 INPUT_DELAY = 7.0
 INPUT_EDGE = 1.0
 SEQUENCE_SEED = 20261223
+RELEASE_TICK = 9
+FREEZE_TICK = 14
 
 CELLS = ["wta_slice", "wta_array", "wta_extractor", "wta_latch", "wta_follower",
          "wta_bias", "wta_drivers", "saawta"]
@@ -150,7 +152,7 @@ def decision_bench():
     reference = {"0v8": 3, "1v2": 5}
     lines = header("saawta decision time", "decision", "vdd vdd 0 {vdd}", release)
     lines += input_sources(schedule, start) + instances()
-    saves = CODE_SAVES + ["v(valid)", "v(xdut.az_n)", "v(xdut.vr)"]
+    saves = CODE_SAVES + ["v(valid)", "v(xdut.az_n)", "v(xdut.vr)", "v(iref)"]
     lines += tran(start + len(plan) * CONVERSION + 2, saves) + code_measures(conversions, start)
     lines += ["* time from az opening at the array to a valid code, each conversion"]
     lines.append("let half = 0.5*v(vdd)[length(v(vdd))-1]")
@@ -167,12 +169,30 @@ def decision_bench():
         lines.append(f"let worst = worst + (time_c{c} - worst)*(time_c{c} gt worst)")
         lines.append(f'echo "decision_time_c{c} = $&time_c{c}"')
     lines += ['echo "decision_time = $&worst"', ""]
+    lines += tail_bias_move(conversions, start)
     lines += ["* sampling reference in the compare phase at 0.8 and 1.2 V"]
     for name, c in reference.items():
         time = start + c * CONVERSION + 13.5 * TICK
         lines.append(f"meas tran vr_{name} find v(xdut.vr) at={time:g}n")
         lines.append(f'echo "vr_{name} = $&vr_{name}"')
     return lines + footer()
+
+
+def tail_bias_move(conversions, start):
+    """Largest swing of the tail bias vbn (the iref pin) from the latch release to freeze, in mV."""
+    lines = ["", "* tail bias swing from the latch release to freeze, each conversion, in mV",
+             "let worst_move = 0"]
+    for c in conversions:
+        begin = start + c * CONVERSION
+        window = f"from={begin + RELEASE_TICK * TICK:g}n to={begin + FREEZE_TICK * TICK:g}n"
+        # Preset the extremes far apart, so a failed measure reads as a large move
+        lines += [f"let vbn_high_c{c} = 10", f"let vbn_low_c{c} = -10",
+                  f"meas tran vbn_high_c{c} max v(iref) {window}",
+                  f"meas tran vbn_low_c{c} min v(iref) {window}",
+                  f"let move_c{c} = 1000*(vbn_high_c{c} - vbn_low_c{c})",
+                  f"let worst_move = worst_move + (move_c{c} - worst_move)*(move_c{c} gt worst_move)",
+                  f'echo "tail_bias_move_c{c} = $&move_c{c}"']
+    return lines + ['echo "tail_bias_move = $&worst_move"', ""]
 
 
 def sequence_plan(count, seed):
@@ -396,7 +416,7 @@ def headroom_copies():
     lines += copy_device("copy_tail", "xdut.vs", "iref", "0", sizes["xtail"])
     lines += ["* boost leg, switch and unit, whose middle node the extraction does not name"]
     lines += copy_device("copy_switch", "xdut.vs", "xdut.bst", "copy_leg", sizes["xbsw"], own={"copy_leg"})
-    lines += copy_device("copy_boost", "copy_leg", "iref", "0", sizes["xboost"], own={"copy_leg"})
+    lines += copy_device("copy_boost", "copy_leg", "xdut.vbb", "0", sizes["xboost"], own={"copy_leg"})
     lines += ["", "* 4 kT/q, the saturation voltage of a device in weak inversion",
               "bkt4 kt4 0 v=4*8.617333e-5*(temper+273.15)", "rkt4 kt4 0 1meg", ""]
     return lines
