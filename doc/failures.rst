@@ -722,3 +722,23 @@ row had no value at those corners and signoff could not count the fault as caugh
 constant is now read from 10 % to 3 % of the step left, and a step qualifies once it is within
 3 % at the check. On the traces of that run the fault's copy then gives 6.3 ns (ss_cold) and
 6.0 ns (ss_hot).
+
+The boost switches' rail kicked the tail bias through the array's wiring
+------------------------------------------------------------------------
+
+With the boost units moved to a gate line of their own, ``vbn`` still fell by 17 mV at tt when
+``boost`` opened and moved 9.1 mV (tt) and 11.8 mV (ff_hot) from the latch release to freeze
+(decision bench, extracted array). The extraction showed 20 fF between the ``bst`` rail and the
+``vbn`` rail beside it along the whole array, and ``bst`` swings the full supply. ``bst`` now runs
+between ``vs`` and ``vdd``, and ``vbn`` between ``vss`` and ``vs``. The move fell to 2.6 mV at tt
+and 4.6 mV at ff_hot.
+
+The vs step reaches the tail bias through the tails
+---------------------------------------------------
+
+What was left came from ``vs``, which steps by up to 0.4 V when the compare phase starts (inputs
+at 0.8 V at ff_hot), through the tails' drain coupling of about 45 fF. On the 0.8 pF plate the
+step was 9 mV, and the diode's 100 uS restored it over about 20 ns, so ``vbn`` still moved by
+4.5 mV inside the race. A 6.3 pF plate shrinks the step and slows its recovery, so the move inside
+the window falls roughly as the square of the capacitance: 0.58 mV at tt, 0.71 mV at ss_cold,
+0.40 mV at ss_hot and 0.90 mV at ff_hot (decision bench).
