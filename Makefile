@@ -3,6 +3,7 @@
 CONFIG := signoff/saawta.toml
 ARRAY_CONFIG := signoff/wta_array.toml
 CROSSINGS := benches/crossings.toml
+SLOW_CLOCK := benches/slow_clock.toml
 BENCH ?= function
 CORNER ?= tt
 JOBS ?= $(shell nproc)
@@ -18,7 +19,7 @@ include rtl/rtl.mk
 include doc/doc.mk
 include model/model.mk
 
-.PHONY: all venv demo sim test check benches layout layout-plot crossings clean
+.PHONY: all venv demo sim test check benches layout layout-plot crossings slow-clock clean
 
 all: rtl
 
@@ -65,6 +66,10 @@ layout-plot: layout
 crossings: venv rtl layout
 	signoff sim $(CROSSINGS) loop function startup rivals hold headroom --corner ff_hot_1v62,ss_cold_low_rc,ff_hot_high_rc \
 		-j $(JOBS) --out build/crossings
+
+# Run the eight-channel function bench at 16 MHz (1 MS/s) at three corners
+slow-clock: venv rtl layout
+	signoff sim $(SLOW_CLOCK) function_slow --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/slow_clock
 
 # Run the tests, then the whole sign-off of both configurations, then list what is still open
 check: venv rtl test layout

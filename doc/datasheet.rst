@@ -42,7 +42,7 @@ Ports
      - copy of the winning input, 1 pF load, held from the decision until the next decision
    * - ``clk``
      - digital input
-     - 160 MHz at 10 MS/s, 16 ticks a conversion
+     - 16 to 160 MHz (1 to 10 MS/s), 16 ticks a conversion
    * - ``rst_n``
      - digital input
      - reset, active low, asserted asynchronously; release it from a register on ``clk``,

@@ -34,12 +34,12 @@ def step_source(name, node, changes, initial=0.0):
     return f"{name} {node} 0 pwl({text})"
 
 
-def code_sources(codes, start):
+def code_sources(codes, start, tick=TICK):
     """Registered outputs, one entry a conversion from conversion 0; None has valid_q low."""
     changes = {f"code_q{bit}": [] for bit in range(3)}
     changes["valid_q"] = []
     for conversion, code in enumerate(codes):
-        time = start + conversion * CONVERSION + 15 * TICK + 0.3
+        time = start + (conversion * 16 + 15) * tick + 0.3
         for bit in range(3):
             level = SUPPLY if code is not None and code >> bit & 1 else 0.0
             changes[f"code_q{bit}"].append((time, level))
@@ -118,8 +118,13 @@ def run_figures(folder, name, lines):
     return printed(log)
 
 
-def winners_from_inputs(bench, start, count):
+def winners_from_inputs(bench, start, count, tick=TICK):
     """Highest input in the compare phase of each conversion, from the deck's own sources."""
+    return [max(range(8), key=row.__getitem__) for row in inputs_in_compare(bench, start, count, tick)]
+
+
+def inputs_in_compare(bench, start, count, tick=TICK):
+    """Each conversion's eight input levels in its compare phase, from the deck's own sources."""
     sources = {}
     for line in bench:
         found = re.match(r"vin(\d) src\d 0 pwl\((.*)\)", line)
@@ -134,12 +139,11 @@ def winners_from_inputs(bench, start, count):
                 return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
         return points[-1][1]
 
-    winners = []
+    rows = []
     for conversion in range(count):
-        time = start + conversion * CONVERSION + 8 * TICK
-        row = [level(sources[k], time) for k in range(8)]
-        winners.append(max(range(8), key=row.__getitem__))
-    return winners
+        time = start + (conversion * 16 + 8) * tick
+        rows.append([level(sources[k], time) for k in range(8)])
+    return rows
 
 
 # function bench
@@ -196,6 +200,122 @@ def test_missing_output_is_reported(tmp_path, function_bench):
     lines = stub_deck(bench, "channels_won", code_sources(winners, FUNCTION_START), omit=("code_q2",))
     log = run_deck(tmp_path, "function", lines)
     assert errors(log) or "channels_won" not in printed(log), log
+
+
+# function bench at 16 MHz
+
+SLOW_TICK = make_benches.SLOW_TICK
+SLOW_START = make_benches.first_tick(RELEASE, SLOW_TICK)
+
+
+def clock(bench):
+    """High time at mid-rail and period of the deck's clock, in ns."""
+    line = next(line for line in bench if line.startswith("vclk "))
+    rise, fall, width, period = (float(word.rstrip("n")) for word in line[line.index("(") + 1:-1].split()[-4:])
+    return width + (rise + fall) / 2, period
+
+
+def test_function_slow_is_the_function_bench_at_16_mhz():
+    fast = make_benches.function_bench()
+    slow = make_benches.function_slow_bench()
+    print(f"clock high time and period: {clock(fast)} and {clock(slow)} ns")
+    assert clock(slow) == pytest.approx((31.25, 62.5))
+    assert clock(fast) == pytest.approx((3.125, 6.25))
+    assert winners_from_inputs(slow, SLOW_START, 9, SLOW_TICK) == winners_from_inputs(fast, FUNCTION_START, 9)
+    assert [line for line in slow if line.startswith("tran ")] == [f"tran 0.2n {SLOW_START + 9 * 16 * SLOW_TICK + 2:g}n"]
+    assert f"from={SLOW_START + 16 * SLOW_TICK:g}n to={SLOW_START + 9 * 16 * SLOW_TICK:g}n" in "\n".join(slow)
+
+
+def test_function_slow_counts_its_channels(tmp_path):
+    bench = make_benches.function_slow_bench()
+    winners = winners_from_inputs(bench, SLOW_START, 9, SLOW_TICK)
+    codes = list(winners)
+    codes[2] = (codes[2] + 1) % 8
+    print(f"function bench at 16 MHz, stand-in with codes {codes}")
+    lines = stub_deck(bench, "channels_won", code_sources(codes, SLOW_START, SLOW_TICK))
+    values = run_figures(tmp_path, "function_slow", lines)
+    assert values["channels_won"] == 7
+    assert values["code_ch1"] == 2
+
+
+def test_inputs_change_after_done_at_both_clocks():
+    for bench, start, tick in ((make_benches.function_bench(), FUNCTION_START, TICK),
+                               (make_benches.function_slow_bench(), SLOW_START, SLOW_TICK)):
+        for line in bench:
+            if line.startswith("vin"):
+                times = [float(word[:-1]) for word in line[line.index("(") + 1:-1].split()[0::2]]
+                for time in times[1:]:
+                    into = (time - start) % (16 * tick)
+                    assert tick < into < tick + 2
+
+
+# slow-clock bench
+
+@pytest.fixture(scope="module")
+def slow_clock_bench():
+    return make_benches.slow_clock_bench()
+
+
+def slow_clock_figures(folder, bench, codes, load=None):
+    """Figures of the bench's control code on stand-in codes, with a load that draws each
+    (conversion, uA) from the supply."""
+    print(f"slow-clock bench stand-in with codes {codes} and load {load}")
+    sources = code_sources(codes, SLOW_START, SLOW_TICK)
+    if load:
+        changes = [(SLOW_START + conversion * 16 * SLOW_TICK, current * 1e-6) for conversion, current in load]
+        sources["load"] = step_source("iload", "vdd", changes)
+    return run_figures(folder, "slow_clock", stub_deck(bench, "supply_current", sources))
+
+
+def test_slow_clock_runs_at_16_mhz(slow_clock_bench):
+    assert clock(slow_clock_bench) == pytest.approx((31.25, 62.5))
+    rows = inputs_in_compare(slow_clock_bench, SLOW_START, 3, SLOW_TICK)
+    print(f"inputs in the compare phases: {rows}")
+    clear, lead = rows[1], rows[2]
+    for row, top, gap in ((clear, 1.0, 0.1), (lead, None, 0.02)):
+        winner = max(range(8), key=row.__getitem__)
+        rest = [level for k, level in enumerate(row) if k != winner]
+        if top is not None:
+            assert row[winner] == pytest.approx(top)
+        assert row[winner] - max(rest) == pytest.approx(gap, abs=1e-6)
+        assert max(rest) == pytest.approx(min(rest))
+
+
+def test_slow_clock_counts_both_right(tmp_path, slow_clock_bench):
+    winners = winners_from_inputs(slow_clock_bench, SLOW_START, 3, SLOW_TICK)
+    assert slow_clock_figures(tmp_path, slow_clock_bench, winners)["conversions_right"] == 2
+
+
+@pytest.mark.parametrize("wrong", [1, 2])
+def test_slow_clock_misses_a_wrong_or_invalid_code(tmp_path, slow_clock_bench, wrong):
+    winners = winners_from_inputs(slow_clock_bench, SLOW_START, 3, SLOW_TICK)
+    codes = list(winners)
+    codes[wrong] = (codes[wrong] + 4) % 8
+    assert slow_clock_figures(tmp_path, slow_clock_bench, codes)["conversions_right"] == 1
+    codes[wrong] = None
+    assert slow_clock_figures(tmp_path, slow_clock_bench, codes)["conversions_right"] == 1
+
+
+def test_slow_clock_ignores_the_lead_in(tmp_path, slow_clock_bench):
+    winners = winners_from_inputs(slow_clock_bench, SLOW_START, 3, SLOW_TICK)
+    codes = [None] + winners[1:]
+    assert slow_clock_figures(tmp_path, slow_clock_bench, codes)["conversions_right"] == 2
+
+
+def test_slow_clock_supply_current_over_the_judged_conversions(tmp_path, slow_clock_bench):
+    winners = winners_from_inputs(slow_clock_bench, SLOW_START, 3, SLOW_TICK)
+    load = [(0, 2000.0), (1, 300.0), (2, 500.0), (3, 4000.0)]
+    values = slow_clock_figures(tmp_path, slow_clock_bench, winners, load)
+    assert values["supply_current"] == pytest.approx(400.0, rel=0.01)
+
+
+def test_slow_clock_missing_output_fails(tmp_path, slow_clock_bench):
+    winners = winners_from_inputs(slow_clock_bench, SLOW_START, 3, SLOW_TICK)
+    print("slow-clock bench stand-in without valid_q")
+    sources = code_sources(winners, SLOW_START, SLOW_TICK)
+    log = run_deck(tmp_path, "slow_clock", stub_deck(slow_clock_bench, "supply_current", sources, omit=("valid_q",)))
+    assert errors(log), log
+    assert printed(log).get("conversions_right") == 0, log
 
 
 # decision bench

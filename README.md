@@ -104,10 +104,12 @@ Two commands do all the set-up on a fresh machine:
 rewrites the generated conversion benches from `tools/make_benches.py`, `make layout` draws the
 input array into `build/layout/`, `make layout-plot` redraws `doc/wta_array_layout.png` from it,
 `make crossings` runs the short benches at the crossings of the ranges that the locked
-corners leave out (`benches/crossings.toml`), `make model-record` runs 10,000 conversions on the
-real-number model at each corner's parameters, `make noise` estimates the input-referred noise
-at tt, and `make datasheet DATASHEET_RUN=DIR` redraws the datasheet's tables and plots from a
-sign-off run folder. The user guide is `doc/datasheet.rst`.
+corners leave out (`benches/crossings.toml`), `make slow-clock` runs the eight-channel function
+bench at 16 MHz (1 MS/s) at tt, ss_cold and ff_hot (`benches/slow_clock.toml`),
+`make model-record` runs 10,000 conversions on the real-number model at each corner's
+parameters, `make noise` estimates the input-referred noise at tt, and
+`make datasheet DATASHEET_RUN=DIR` redraws the datasheet's tables and plots from a sign-off run
+folder. The user guide is `doc/datasheet.rst`.
 
 ## Ports
 
@@ -117,7 +119,7 @@ sign-off run folder. The user guide is `doc/datasheet.rst`.
 | `in0` ... `in7` | analog input | 0.8 to 1.2 V from a 5 kohm source, stable from tick 7 until `done` |
 | `iref` | analog input | 10 uA sunk from the pin into the bias mirror |
 | `out` | analog output | copy of the winning input, 1 pF load, valid from the decision until the next decision |
-| `clk` | digital input | 160 MHz, 16 ticks a conversion |
+| `clk` | digital input | 16 to 160 MHz (1 to 10 MS/s), 16 ticks a conversion |
 | `rst_n` | digital input | reset, active low; asserted asynchronously, released from a register on `clk` (the flow times its release like the other inputs) |
 | `code[2:0]`, `valid` | digital output | live winner code, `valid` high while exactly one latch is set |
 | `code_q[2:0]`, `valid_q`, `done` | digital output | registered result, `valid_q` only for one set latch, `done` one clock wide at tick 1 |
