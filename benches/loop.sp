@@ -104,12 +104,15 @@ vext_series ext_series ext_g0 dc 0 ac 0
 bext_current 0 ext_g0 i = v(ext_current_amplitude)*v(ext_tone)
 iext_shunt 0 ext_g0 dc 0 ac 0
 
-* Holds of the compare state for the AC run: each floating top plate, and vbn, which recovers
-* over about 50 ns from the boost switches' kick. Each source is set to its node's voltage in the
-* transient and joined through 1 ohm before the AC run; in the transients the 1e15 ohm leaves
-* the node free. The inductor holds the node at DC and leaves it floating above a few hertz, as
-* it floats in the macro.
-.param tone_check=0 compare_time=72.9n
+* Holds of the compare state for the AC run: each floating top plate, and vbn. The boost units
+* sit on their own line vbb in the bias block and are off in the compare phase, so vbn stays
+* within a millivolt through the race; it is held so that the AC run sees the transient's tail
+* current exactly. Each source is set to its node's voltage in the transient and joined through
+* 1 ohm before the AC run; in the transients the 1e15 ohm leaves the node free. The inductor
+* holds the node at DC and leaves it floating above a few hertz, as it floats in the macro.
+* The state is held 3 ns after the latch release, which comes 1.5 ticks (9.375 ns) after boost
+* opens at 43 ns.
+.param tone_check=0 compare_time=55.4n
 .csparam tone_check={tone_check}
 .csparam compare_time={compare_time}
 .csparam supply={vdd}
@@ -272,13 +275,13 @@ save i(vext) v(ext_x0) v(ext_x1) v(xextractor.vc) v(xextractor.f) v(ext_vs) v(ex
 + v(xarray.xch5.top) v(xarray.xch6.top) v(xarray.xch7.top) v(xarray.xout.top)
 + @m.xextractor.xload0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xextractor.xloado.msky130_fd_pr__pfet_01v8_lvt[id]
 let compare_stop = compare_time + 0.1n
-let compare_earlier = compare_time - 10n
+let compare_earlier = compare_time - 2n
 set compare_stop = $&compare_stop
 set compare_earlier = $&compare_earlier
 set compare_time = $&compare_time
 tran 50p $compare_stop 40n
 
-* print the compare state, by default 30 ns into the compare phase
+* print the compare state, by default 3 ns into the race
 meas tran extractor_x0 find v(ext_x0) at = $compare_time
 meas tran extractor_x0_earlier find v(ext_x0) at = $compare_earlier
 meas tran extractor_x1 find v(ext_x1) at = $compare_time
@@ -291,7 +294,7 @@ meas tran extractor_vbn find v(ext_iref) at = $compare_time
 meas tran extractor_winner_id find @m.xextractor.xload0.msky130_fd_pr__pfet_01v8_lvt[id] at = $compare_time
 meas tran extractor_output_path_id find @m.xextractor.xloado.msky130_fd_pr__pfet_01v8_lvt[id] at = $compare_time
 meas tran extractor_supply avg i(vext) from = $compare_earlier to = $compare_time
-let extractor_drift_mv_per_ns = (extractor_x0 - extractor_x0_earlier) * 1000 / 10
+let extractor_drift_mv_per_ns = (extractor_x0 - extractor_x0_earlier) * 1000 / 2
 let extractor_winner_ua = extractor_winner_id * 1e6
 let extractor_output_path_ua = extractor_output_path_id * 1e6
 let extractor_supply_ua = -extractor_supply * 1e6
@@ -345,7 +348,7 @@ alter vext_ref_switch dc = 0
 alter vext_boost dc = 0
 alter vext_trk dc = $&supply
 
-* The held state lags the transient by the loop's settling while vbn recovers.
+* The held state is the point that the transient still settles toward early in the race.
 * benches/loop_gain.py fails the run where the winning drain is off by more than its bound.
 op
 let held_x0 = v(ext_x0)

@@ -21,7 +21,8 @@ FOLLOWER_LEVELS = 2
 HELD_ERROR = "held_x0_error_mv"
 TONE_CHECK = "SIGNOFF_TONE_CHECK"
 
-# The held state lags the transient by the loop's settling while vbn recovers (about 10 mV at tt).
+# The held state is the point that the transient still settles toward 3 ns into the race
+# (15 mV away at ss_cold, under 0.1 mV at tt).
 HELD_LIMIT_MV = 30
 MIN_POINTS = 10
 TONE_LIMIT_DEG = 5

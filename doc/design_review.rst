@@ -318,11 +318,11 @@ severity, the fix, and the bench or run that covers it. Bench names are those of
        the circuits before R37), and at ss_hot the state moves too fast there to be held within the
        bench's 30 mV bound.
      - the row's state is not the race's
-     - Not mended. The row keeps the instant that the bench has used since the first cut, and the
-       earlier figures are recorded in ``doc/failures.rst``. A loop held during the race needs the
-       compare state to settle before the release, that is a tail bias that the boost switches do
-       not kick.
-     - ``loop`` with ``--at compare_time=52.9n``, run by hand
+     - The boost units now sit on a gate line of their own, so ``vbn`` moves by under a millivolt
+       in the race, and the loop bench holds the state 3 ns after the latch release (55.4 ns). The
+       margins there lie within 0.6 deg of those at 72.9 ns at every corner, and the held winning
+       drain lies within 15 mV of the transient's (ss_cold, where the extractor still settles).
+     - ``loop`` (row ``phase_margin``)
    * - R39
      - The rivals bench printed only codes, and the crowd has no mismatch run.
      - failures of the crowd invisible

@@ -722,3 +722,37 @@ row had no value at those corners and signoff could not count the fault as caugh
 constant is now read from 10 % to 3 % of the step left, and a step qualifies once it is within
 3 % at the check. On the traces of that run the fault's copy then gives 6.3 ns (ss_cold) and
 6.0 ns (ss_hot).
+
+The loop row was held after the race
+------------------------------------
+
+The loop bench held the compare state 30 ns into the compare phase (72.9 ns), after the
+decisions, because earlier the boost switches' kick on ``vbn`` moved the state too fast to be
+held within the bench's 30 mV bound. With the boost units on their own gate line ``vbb``, ``vbn``
+moves by under a millivolt in the race (0.58 mV at tt, decision bench), and the bench now holds
+the state at 55.4 ns, 3 ns after the latch release, which comes 1.5 ticks after ``boost`` opens at
+43 ns. The held winning drain lies 0.0 mV (tt), 14.7 mV (ss_cold), 7.6 mV (ss_hot) and -2.1 mV
+(ff_hot) from the transient's. At ss_cold the extractor still settles there: the winning drain
+rises by 3.9 mV/ns and reaches the held point about 20 ns later. The runs below are
+``signoff sim signoff/saawta.toml loop`` on the extracted array, one corner each, before and after
+the change. The output follower does not depend on the instant.
+
+========  ========================  ========================  ======================
+Corner    Extractor at 72.9 ns      Extractor at 55.4 ns      Follower 0.8 / 1.2 V
+========  ========================  ========================  ======================
+tt        71.3 deg at 156.1 MHz     71.2 deg at 156.2 MHz     76.1 / 75.6 deg at
+                                                              50 / 53 MHz
+ss_cold   95.4 deg at 41.2 MHz      95.5 deg at 40.7 MHz      82.9 / 76.2 deg at
+                                                              80 / 89 MHz
+ss_hot    104.3 deg at 27.9 MHz     104.1 deg at 28.0 MHz     82.5 / 81.6 deg at
+                                                              42 / 44 MHz
+ff_hot    63.5 deg at 162.6 MHz     63.0 deg at 162.5 MHz     63.1 / 62.7 deg at
+                                                              39 / 41 MHz
+========  ========================  ========================  ======================
+
+``phase_margin`` is therefore set by the output follower at every corner but tt, and is 71.2,
+76.2, 81.6 and 62.7 deg. Held 1 ns or 6 ns after the release instead (``--at
+compare_time=53.4n`` and ``58.4n``), the extractor gives 95.5 and 95.5 deg at ss_cold and 62.9
+and 63.1 deg at ff_hot, so the instant no longer matters within the race. The tone check at tt
+(``--at tone_check=1``) gives 71.21 deg against the AC run's 71.23 deg, with every tone within
+0.2 deg and 0.5 % of it.

@@ -3,6 +3,7 @@
 import cmath
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -15,8 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 SCRIPT = ROOT / "benches" / "loop_gain.py"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
 
 import loop_gain  # noqa: E402
+import make_benches  # noqa: E402
 
 FREQUENCIES = np.logspace(3, 10, 141)
 STEP = 20e-12
@@ -129,6 +132,54 @@ def printed(output):
 def analyse(loop, current_sign=1):
     gain = loop_gain.loop_gain(loop.voltage_ratio(FREQUENCIES), current_sign * loop.current_ratio(FREQUENCIES))
     return loop_gain.extractor_loop(FREQUENCIES, gain)
+
+
+# the deck's held instant
+
+LOOP_DECK = ROOT / "benches" / "loop.sp"
+# The conversion control opens boost on the falling clock edge in tick 7
+BOOST_TICK = 7.5
+RACE_START = 5.0
+
+
+def deck_instants(text):
+    """Boost opening, held instant and start of the drift window (ns), as the loop deck sets them."""
+    boost = re.search(r"^vext_boost \S+ 0 pwl\(0 \{vdd\} ([\d.]+)n", text, re.M)
+    held = re.search(r"^\.param .*\bcompare_time=([\d.]+)n", text, re.M)
+    window = re.search(r"^let compare_earlier = compare_time - ([\d.]+)n", text, re.M)
+    assert boost and held and window, "the loop deck no longer sets its instants as expected"
+    return float(boost.group(1)), float(held.group(1)), float(held.group(1)) - float(window.group(1))
+
+
+def held_in_race(text):
+    """Whether the deck holds its state within RACE_START ns after the latch release, with the
+    drift window after the release too."""
+    boost, held, earlier = deck_instants(text)
+    release = boost + (make_benches.RELEASE_TICK - BOOST_TICK) * make_benches.TICK
+    print(f"boost opens at {boost:g} ns, release at {release:g} ns, drift from {earlier:g} ns, "
+          f"held at {held:g} ns")
+    return release < earlier < held <= release + RACE_START
+
+
+def test_loop_deck_holds_the_state_in_the_race():
+    assert held_in_race(LOOP_DECK.read_text())
+
+
+@pytest.mark.parametrize("old, new", [
+    ("compare_time=55.4n", "compare_time=72.9n"),
+    ("compare_time=55.4n", "compare_time=50.4n"),
+    ("compare_time - 2n", "compare_time - 10n"),
+])
+def test_held_instant_outside_the_race_is_caught(old, new):
+    text = LOOP_DECK.read_text()
+    assert old in text
+    assert not held_in_race(text.replace(old, new))
+
+
+def test_loop_deck_without_its_instant_fails():
+    text = re.sub(r"compare_time=\S+", "", LOOP_DECK.read_text(), count=1)
+    with pytest.raises(AssertionError, match="no longer sets"):
+        deck_instants(text)
 
 
 # Tian's formula
