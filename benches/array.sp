@@ -41,6 +41,8 @@ xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 iref out az ref trk boost lrst frz
 + win0 win1 win2 win3 win4 win5 win6 win7 saawta
 cload out 0 1p
 
+.option klu
+
 .control
 set num_threads=1
 save v(vdd) v(code_q0) v(code_q1) v(code_q2) v(valid_q)

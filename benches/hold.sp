@@ -42,6 +42,8 @@ xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 iref out az ref trk boost lrst frz
 + win0 win1 win2 win3 win4 win5 win6 win7 saawta
 cload out 0 1p
 
+.option klu
+
 .control
 set num_threads=1
 save v(vdd) v(out) v(valid) v(done) v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7)

@@ -240,7 +240,7 @@ def deck(schedule, header, netlist, data):
               "cload out 0 1p", ""]
 
     saves = " ".join(f"v({name})" for name in traces())
-    lines += [".control", "set num_threads=1", f"save {saves}",
+    lines += [".option klu", ".control", "set num_threads=1", f"save {saves}",
               f"tran {STEP:g}n {schedule['stop']:g}n",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {data} {saves}", ".endc", "", ".end", ""]
     return "\n".join(lines)

@@ -166,7 +166,7 @@ def deck(header, netlist, control, conversions, data):
              "v(valid_q)", "v(out)"] + [f"v(in{k})" for k in range(8)] + ["i(vdd)", "v(xdut.rst)"]
     for k in range(8):
         saves += [f"v({detector_name(k)})", f"v({enable_name(k)})", follower_name(k), floor_name(k)]
-    lines += [".control", "set num_threads=1", "save " + " ".join(saves),
+    lines += [".option klu", ".control", "set num_threads=1", "save " + " ".join(saves),
               f"tran {STEP:g}n {stop_time(conversions):g}n",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {data} " + " ".join(saves),
               ".endc", "", ".end", ""]

@@ -756,3 +756,35 @@ compare_time=53.4n`` and ``58.4n``), the extractor gives 95.5 and 95.5 deg at ss
 and 63.1 deg at ff_hot, so the instant no longer matters within the race. The tone check at tt
 (``--at tone_check=1``) gives 71.21 deg against the AC run's 71.23 deg, with every tone within
 0.2 deg and 0.5 % of it.
+
+CI time grew with the crowd and slow-clock runs
+-----------------------------------------------
+
+The crowd under mismatch (80 runs) and the slow-clock bench (four runs) add to a CI that already
+sat at its 30-minute aim. Every transient deck now runs with ``.option klu``: the generated
+benches, ``hold.sp``, ``array.sp`` and the decks that the mismatch and model benches write. KLU
+breaks ``.noise``, so ``noise.sp`` keeps the default solver, and a test fails any deck that
+combines the two. The loop bench keeps it too, because its run at tt took 18.2 s with KLU against
+17.9 s without. Each bench was run once at tt before and once after the change
+(``signoff sim signoff/saawta.toml BENCH --corner tt``, the mismatch bench with two seeds), and
+every printed figure agreed within 0.001 %.
+
+===========  ===========  ==========
+Bench        Before (s)   After (s)
+===========  ===========  ==========
+sequence     625          467
+model        160          114
+array        71           43
+rivals       70           56
+hold         66           75
+function     63           56
+decision     60           56
+startup      55           45
+headroom     42           33
+mismatch     31 and 28    31 and 36
+===========  ===========  ==========
+
+The mismatch times are those of each seed's ngspice run. Other simulations shared the machine, so
+single runs vary by about 15 %. The two benches that came out slower were therefore rerun from
+their run folders, with and without KLU at the same time: ``hold`` took 52 s against 58 s, and
+seed 1 of ``mismatch`` 25.7 s against 33.4 s.

@@ -97,7 +97,8 @@ def code_checks(conversions, winners):
 
 
 def tran(stop, saves):
-    return [".control", "set num_threads=1", "save " + " ".join(saves),
+    # KLU serves transients only, because it breaks .noise
+    return [".option klu", "", ".control", "set num_threads=1", "save " + " ".join(saves),
             f"tran 0.2n {stop:g}n", ""]
 
 
