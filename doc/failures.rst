@@ -742,3 +742,69 @@ step was 9 mV, and the diode's 100 uS restored it over about 20 ns, so ``vbn`` s
 4.5 mV inside the race. A 6.3 pF plate shrinks the step and slows its recovery, so the move inside
 the window falls roughly as the square of the capacitance: 0.58 mV at tt, 0.71 mV at ss_cold,
 0.40 mV at ss_hot and 0.90 mV at ff_hot (decision bench).
+
+The loop row was held after the race
+------------------------------------
+
+The loop bench held the compare state 30 ns into the compare phase (72.9 ns), after the
+decisions, because earlier the boost switches' kick on ``vbn`` moved the state too fast to be
+held within the bench's 30 mV bound. With the boost units on their own gate line ``vbb``, ``vbn``
+moves by under a millivolt in the race (0.58 mV at tt, decision bench), and the bench now holds
+the state at 55.4 ns, 3 ns after the latch release, which comes 1.5 ticks after ``boost`` opens at
+43 ns. The held winning drain lies 0.0 mV (tt), 14.7 mV (ss_cold), 7.6 mV (ss_hot) and -2.1 mV
+(ff_hot) from the transient's. At ss_cold the extractor still settles there: the winning drain
+rises by 3.9 mV/ns and reaches the held point about 20 ns later. The runs below are
+``signoff sim signoff/saawta.toml loop`` on the extracted array, one corner each, before and after
+the change. The output follower does not depend on the instant.
+
+========  ========================  ========================  ======================
+Corner    Extractor at 72.9 ns      Extractor at 55.4 ns      Follower 0.8 / 1.2 V
+========  ========================  ========================  ======================
+tt        71.3 deg at 156.1 MHz     71.2 deg at 156.2 MHz     76.1 / 75.6 deg at
+                                                              50 / 53 MHz
+ss_cold   95.4 deg at 41.2 MHz      95.5 deg at 40.7 MHz      82.9 / 76.2 deg at
+                                                              80 / 89 MHz
+ss_hot    104.3 deg at 27.9 MHz     104.1 deg at 28.0 MHz     82.5 / 81.6 deg at
+                                                              42 / 44 MHz
+ff_hot    63.5 deg at 162.6 MHz     63.0 deg at 162.5 MHz     63.1 / 62.7 deg at
+                                                              39 / 41 MHz
+========  ========================  ========================  ======================
+
+``phase_margin`` is therefore set by the output follower at every corner but tt, and is 71.2,
+76.2, 81.6 and 62.7 deg. Held 1 ns or 6 ns after the release instead (``--at
+compare_time=53.4n`` and ``58.4n``), the extractor gives 95.5 and 95.5 deg at ss_cold and 62.9
+and 63.1 deg at ff_hot, so the instant no longer matters within the race. The tone check at tt
+(``--at tone_check=1``) gives 71.21 deg against the AC run's 71.23 deg, with every tone within
+0.2 deg and 0.5 % of it.
+
+CI time grew with the crowd and slow-clock runs
+-----------------------------------------------
+
+The crowd under mismatch (80 runs) and the slow-clock bench (four runs) add to a CI that already
+sat at its 30-minute aim. Every transient deck now runs with ``.option klu``: the generated
+benches, ``hold.sp``, ``array.sp`` and the decks that the mismatch and model benches write. KLU
+breaks ``.noise``, so ``noise.sp`` keeps the default solver, and a test fails any deck that
+combines the two. The loop bench keeps it too, because its run at tt took 18.2 s with KLU against
+17.9 s without. Each bench was run once at tt before and once after the change
+(``signoff sim signoff/saawta.toml BENCH --corner tt``, the mismatch bench with two seeds), and
+every printed figure agreed within 0.001 %.
+
+===========  ===========  ==========
+Bench        Before (s)   After (s)
+===========  ===========  ==========
+sequence     625          467
+model        160          114
+array        71           43
+rivals       70           56
+hold         66           75
+function     63           56
+decision     60           56
+startup      55           45
+headroom     42           33
+mismatch     31 and 28    31 and 36
+===========  ===========  ==========
+
+The mismatch times are those of each seed's ngspice run. Other simulations shared the machine, so
+single runs vary by about 15 %. The two benches that came out slower were therefore rerun from
+their run folders, with and without KLU at the same time: ``hold`` took 52 s against 58 s, and
+seed 1 of ``mismatch`` 25.7 s against 33.4 s.

@@ -99,9 +99,10 @@ def code_checks(conversions, winners):
     return lines
 
 
-def tran(stop, saves, options=()):
-    lines = [f".option {option}" for option in options] + [".control", "set num_threads=1"]
-    return lines + ["save " + " ".join(saves), f"tran 0.2n {stop:g}n", ""]
+def tran(stop, saves):
+    # KLU serves transients only, because it breaks .noise
+    return [".option klu", "", ".control", "set num_threads=1", "save " + " ".join(saves),
+            f"tran 0.2n {stop:g}n", ""]
 
 
 def footer():
@@ -111,7 +112,7 @@ def footer():
 CODE_SAVES = ["v(vdd)", "v(code_q0)", "v(code_q1)", "v(code_q2)", "v(valid_q)"]
 
 
-def function_bench(tick=TICK, title="saawta function", name="function", options=()):
+def function_bench(tick=TICK, title="saawta function", name="function"):
     """Each channel wins once; a code printed as negative had valid_q low."""
     release = 20.0
     start = first_tick(release, tick)
@@ -123,7 +124,7 @@ def function_bench(tick=TICK, title="saawta function", name="function", options=
     path_saves = [f"@m.xdut.xextractor.{load}.{LOAD_DEVICE}[id]" for load in LOADS]
     lines = header(title, name, "vdd vdd 0 {vdd}", release, tick)
     lines += input_sources(schedule, start, tick) + instances()
-    lines += tran(start + 9 * conversion + 2, CODE_SAVES + ["i(vdd)"] + path_saves, options)
+    lines += tran(start + 9 * conversion + 2, CODE_SAVES + ["i(vdd)"] + path_saves)
     lines += code_measures(conversions, start, tick)
     lines += ["* read the path currents at the end of sampling and the supply current"]
     for load, save in zip(LOADS, path_saves):
@@ -145,13 +146,8 @@ def function_bench(tick=TICK, title="saawta function", name="function", options=
     return lines + footer()
 
 
-# The decks at 16 MHz solve with KLU, which printed the same figures as the default solver in
-# about 85 % of the time
-SLOW_OPTIONS = ["klu"]
-
-
 def function_slow_bench():
-    return function_bench(SLOW_TICK, "saawta function at 16 MHz", "function_slow", SLOW_OPTIONS)
+    return function_bench(SLOW_TICK, "saawta function at 16 MHz", "function_slow")
 
 
 def slow_clock_bench(tick=SLOW_TICK):
@@ -167,7 +163,7 @@ def slow_clock_bench(tick=SLOW_TICK):
     conversions = list(range(1, len(plan)))
     lines = header("saawta conversions at 16 MHz", "slow_clock", "vdd vdd 0 {vdd}", release, tick)
     lines += input_sources(schedule, start, tick) + instances()
-    lines += tran(start + len(plan) * conversion + 2, CODE_SAVES + ["i(vdd)"], SLOW_OPTIONS)
+    lines += tran(start + len(plan) * conversion + 2, CODE_SAVES + ["i(vdd)"])
 
     # Preset every read, so a failed measure counts as a wrong code or an absurd current
     lines += ["* presets that read as failures"]
