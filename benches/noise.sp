@@ -118,7 +118,7 @@ rhold7 hold7 xarray.xch7.top 1e15 noisy=0
 rholdo holdo xarray.xout.top 1e15 noisy=0
 
 * Poly resistor check: an extractor load's degeneration resistor alone, fed by a test current
-xpoly poly 0 0 sky130_fd_pr__res_high_po_0p35 l=3.2
+xpoly poly 0 0 sky130_fd_pr__res_high_po_0p35 l=2.75
 ipoly 0 poly dc 0 ac 1
 
 * Switch checks: each kind of transmission gate that is on in a phase, alone at its level,

@@ -31,14 +31,15 @@ xibn ibn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58
 * reference path load, matched to the extractor loads
 xrload xr xr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 
-* divider, vr_set = 0.63 xr + 0.21 vdd
-xr_top vr_set xr vss sky130_fd_pr__res_high_po_0p35 l=86
-xr_up vdd vr_set vss sky130_fd_pr__res_high_po_0p35 l=258
-xr_down vr_set vss vss sky130_fd_pr__res_high_po_0p35 l=328
-* 86, 258 and 328 kohm at tt. At the slow corners a single winner at 1.2 V carries the whole
-* tail through its load and degeneration, so its drain falls about 0.15 V below a shared one;
-* vr follows xr closely enough to keep that winner's input device saturated at ss_hot, where
-* 4 kT/q is 130 mV, and leaves the tails at 0.8 V their margin at ss_cold.
+* divider, vr_set = 0.8 xr + 0.2 vdd
+xr_top vr_set xr vss sky130_fd_pr__res_high_po_0p35 l=90
+xr_up vdd vr_set vss sky130_fd_pr__res_high_po_0p35 l=360
+* 90 and 360 kohm at tt, 1.4 uA into xr. A clear winner at 1.2 V carries the whole tail, and
+* its drain falls about 0.35 V below the sampled one, so its input device needs vr near 0.94 V
+* at ss_cold and 1.1 V at ss_hot, while the tails at 0.8 V need it under about 0.98 V at
+* ss_cold. Only a slope near 0.8 on xr spans both slow corners, whose supply is the same. The
+* same slope puts vr near 1.27 V at tt and 1.6 V at ff_hot, inside their windows, at the cost
+* of about 0.7 ns of decision time at ff_hot against vr at 1.34 V.
 
 * vr buffer, unity gain
 xbuf_tail buf_tail iref vss vss sky130_fd_pr__nfet_01v8 w=27 l=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 nf=1
@@ -46,9 +47,10 @@ xbuf_tail buf_tail iref vss vss sky130_fd_pr__nfet_01v8 w=27 l=2 ad=7.83 as=7.83
 * instant is common to every slice
 xbuf_inp buf_mirror vr_set buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 xbuf_inn vr vr buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-xbuf_mirror buf_mirror buf_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-xbuf_load vr buf_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-* lvt pair, for vr down to 0.83 V at ss_cold
+xbuf_mirror buf_mirror buf_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+xbuf_load vr buf_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+* lvt pair, for vr down to 0.95 V at ss_cold. The mirror is lvt too: a standard one sat at a
+* V_SG of 1.03 V at ss_hot, which left the input device in triode and held vr near 1.06 V.
 xvr_decap vr vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 * 5.9 pF against the 4.7 pF of the nine bottom plates that switch
 

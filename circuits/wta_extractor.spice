@@ -18,18 +18,20 @@ xloado xo vc so vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=2
 * or narrower load moves margin from the first to the second at a loss, and a long one's gate
 * area on vc leaves the winning load in triode 10 ns into the compare phase.
 
-* load degeneration, 4.2 kohm at tt (l 3.2 um of high-sheet poly)
-xdeg0 vdd s0 vss sky130_fd_pr__res_high_po_0p35 l=3.2
-xdeg1 vdd s1 vss sky130_fd_pr__res_high_po_0p35 l=3.2
-xdeg2 vdd s2 vss sky130_fd_pr__res_high_po_0p35 l=3.2
-xdeg3 vdd s3 vss sky130_fd_pr__res_high_po_0p35 l=3.2
-xdeg4 vdd s4 vss sky130_fd_pr__res_high_po_0p35 l=3.2
-xdeg5 vdd s5 vss sky130_fd_pr__res_high_po_0p35 l=3.2
-xdeg6 vdd s6 vss sky130_fd_pr__res_high_po_0p35 l=3.2
-xdeg7 vdd s7 vss sky130_fd_pr__res_high_po_0p35 l=3.2
-xdego vdd so vss sky130_fd_pr__res_high_po_0p35 l=3.2
-* More would lower the loop's crossing, but each kohm costs about 20 mV of the tails' sampling
-* headroom at ss_cold, where it drops 87 mV at ib/2.
+* load degeneration, 3.7 kohm at tt (l 2.75 um of high-sheet poly)
+xdeg0 vdd s0 vss sky130_fd_pr__res_high_po_0p35 l=2.75
+xdeg1 vdd s1 vss sky130_fd_pr__res_high_po_0p35 l=2.75
+xdeg2 vdd s2 vss sky130_fd_pr__res_high_po_0p35 l=2.75
+xdeg3 vdd s3 vss sky130_fd_pr__res_high_po_0p35 l=2.75
+xdeg4 vdd s4 vss sky130_fd_pr__res_high_po_0p35 l=2.75
+xdeg5 vdd s5 vss sky130_fd_pr__res_high_po_0p35 l=2.75
+xdeg6 vdd s6 vss sky130_fd_pr__res_high_po_0p35 l=2.75
+xdeg7 vdd s7 vss sky130_fd_pr__res_high_po_0p35 l=2.75
+xdego vdd so vss sky130_fd_pr__res_high_po_0p35 l=2.75
+* More would lower the loop's crossing, but a clear winner drops ib across it, ib/2 more than
+* while sampling, and each kohm costs the tails about 20 mV while sampling at ss_cold. 3.7 in
+* place of 4.2 kohm gives the clear winner's input device about 15 mV at the slow corners for
+* about 3 deg of the loop's margin at ff_hot.
 
 * degeneration bypass, about 0.21 pF each, top plate on the source
 xbypass0 s0 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -41,35 +43,37 @@ xbypass5 s5 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xbypass6 s6 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xbypass7 s7 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xbypasso so vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* Adds a lead to the extractor loop. The degeneration gives way between a zero near 190 MHz and
+* Adds a lead to the extractor loop. The degeneration gives way between a zero near 200 MHz and
 * a pole near 350 MHz (tt), which adds about 10 deg at the crossing and leaves the DC point and
 * the offsets alone. Larger plates raise the crossing faster than they add lead.
 
 * followers from the follower gates to f, lowest drain wins; each latch gets half
-xfol0 fd0 g0 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
-xfol1 fd1 g1 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
-xfol2 fd2 g2 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
-xfol3 fd3 g3 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
-xfol4 fd4 g4 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
-xfol5 fd5 g5 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
-xfol6 fd6 g6 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
-xfol7 fd7 g7 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
-* Shortest L for the lowest V_SG. A wider follower lifts the sampled drain at ss_cold but
-* sits nearer 0 V of V_SG at ff_hot, which narrows the winner's lead over a crowd of rivals:
-* at W 24 two copy conversions of seed 1 at ff_hot set no latch, at W 8 the tails kept 10 mV
-* at ss_cold.
+xfol0 fd0 g0 f vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=3.48 as=6.96 pd=24.58 ps=49.16 nf=2
+xfol1 fd1 g1 f vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=3.48 as=6.96 pd=24.58 ps=49.16 nf=2
+xfol2 fd2 g2 f vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=3.48 as=6.96 pd=24.58 ps=49.16 nf=2
+xfol3 fd3 g3 f vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=3.48 as=6.96 pd=24.58 ps=49.16 nf=2
+xfol4 fd4 g4 f vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=3.48 as=6.96 pd=24.58 ps=49.16 nf=2
+xfol5 fd5 g5 f vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=3.48 as=6.96 pd=24.58 ps=49.16 nf=2
+xfol6 fd6 g6 f vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=3.48 as=6.96 pd=24.58 ps=49.16 nf=2
+xfol7 fd7 g7 f vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=3.48 as=6.96 pd=24.58 ps=49.16 nf=2
+* Shortest L for the lowest V_SG. A clear winner's follower halves carry about eight times
+* their sampling current, and at W 12 their V_SG rose by 0.17 V (ss_cold) to 0.22 V (ss_hot),
+* which put the winner's input device into triode. W 24 takes 20 to 60 mV off that rise and
+* lifts the sampled drain by about 20 mV at ss_cold. Its gates on the drains cost 0.8 ns of
+* decision time at ff_hot, and the race latch keeps the crowd right there (W 24 had failed
+* against the fixed latch reference).
 * Two fingers share each drain, which halves the drain junctions on the latch inputs and on
 * sum. Sum sets the loop's second pole (10 fF there cost 2 deg at tt and ff_hot).
 
 * second half of each follower, into the tracking sink
-xdump0 sum g0 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
-xdump1 sum g1 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
-xdump2 sum g2 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
-xdump3 sum g3 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
-xdump4 sum g4 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
-xdump5 sum g5 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
-xdump6 sum g6 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
-xdump7 sum g7 f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
+xdump0 sum g0 f vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=3.48 as=6.96 pd=24.58 ps=49.16 nf=2
+xdump1 sum g1 f vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=3.48 as=6.96 pd=24.58 ps=49.16 nf=2
+xdump2 sum g2 f vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=3.48 as=6.96 pd=24.58 ps=49.16 nf=2
+xdump3 sum g3 f vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=3.48 as=6.96 pd=24.58 ps=49.16 nf=2
+xdump4 sum g4 f vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=3.48 as=6.96 pd=24.58 ps=49.16 nf=2
+xdump5 sum g5 f vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=3.48 as=6.96 pd=24.58 ps=49.16 nf=2
+xdump6 sum g6 f vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=3.48 as=6.96 pd=24.58 ps=49.16 nf=2
+xdump7 sum g7 f vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=3.48 as=6.96 pd=24.58 ps=49.16 nf=2
 * matched to the latch half
 
 * source into f

@@ -508,32 +508,60 @@ def expected_margin(vds, vdsat, floor=FLOOR_27C):
 def test_headroom_judges_every_level_and_instant():
     judged = headroom_judged()
     print(f"{len(judged)} margins judged")
+    cases = ("0v8", "1v2", "1v2_pair", "1v2_clear", "1v0_clear")
     assert {(name, instant) for _, name, instant, _, _ in judged} == {
-        (name, instant) for name in ("0v8", "1v2", "1v2_pair", "1v2_clear") for instant in ("sample", "compare")}
+        (name, instant) for name in cases for instant in ("sample", "release", "freeze")}
     figures = {figure for figure, *_ in judged}
     for figure in ("input_winner", "input_runner_up", "tail", "boost", "load_winner", "follower_winner",
                    "dump_winner", "f_source"):
         assert figure in figures
+    for name in cases:
+        for instant in ("release", "freeze"):
+            assert ("input_winner", name, instant) in {(figure, n, i) for figure, n, i, _, _ in judged}
+
+
+def test_headroom_clear_wins_lead_by_a_tenth_of_a_volt():
+    plan = {name: (rest, top, runner_level) for rest, _, top, _, runner_level, name in make_benches.HEADROOM_PLAN}
+    print("clear wins:", {name: plan[name] for name in ("1v2_clear", "1v0_clear")})
+    for name, level in (("1v2_clear", 1.2), ("1v0_clear", 1.0)):
+        rest, top, runner_level = plan[name]
+        assert top == pytest.approx(level)
+        assert top - max(rest, runner_level) >= 0.1 - 1e-9
+
+
+def test_headroom_instants_follow_the_release_and_freeze_ticks():
+    instants = make_benches.HEADROOM_INSTANTS
+    print("headroom instants in ns:", instants)
+    assert 6.5 * TICK < instants["sample"] < 7 * TICK
+    for instant, tick in (("release", make_benches.RELEASE_TICK), ("freeze", make_benches.FREEZE_TICK)):
+        assert tick * TICK < instants[instant] < tick * TICK + 1.0
+    assert instants["freeze"] - instants["release"] == pytest.approx(
+        (make_benches.FREEZE_TICK - make_benches.RELEASE_TICK) * TICK)
 
 
 def test_headroom_known_margins(tmp_path, headroom_bench):
     judged = {(figure, name, instant): (vds, vdsat) for figure, name, instant, vds, vdsat in headroom_judged()}
-    tail = judged[("tail", "0v8", "compare")]
+    tail = judged[("tail", "0v8", "release")]
     load = judged[("load_winner", "1v2", "sample")]
-    source = judged[("f_source", "1v2_pair", "compare")]
+    source = judged[("f_source", "1v2_pair", "freeze")]
+    winner = judged[("input_winner", "1v0_clear", "freeze")]
     values = {
-        (tail[0], "0v8", "compare"): 0.25, (tail[1], "0v8", "compare"): 0.2,
+        (tail[0], "0v8", "release"): 0.25, (tail[1], "0v8", "release"): 0.2,
         (load[0], "1v2", "sample"): -0.3, (load[1], "1v2", "sample"): -0.01,
-        (source[0], "1v2_pair", "compare"): -0.18, (source[1], "1v2_pair", "compare"): -0.15,
+        (source[0], "1v2_pair", "freeze"): -0.18, (source[1], "1v2_pair", "freeze"): -0.15,
+        (winner[0], "1v0_clear", "freeze"): 0.12, (winner[1], "1v0_clear", "freeze"): 0.1,
     }
-    print("headroom bench stand-in with three set devices")
+    print("headroom bench stand-in with four set devices")
     figures = run_figures(tmp_path, "headroom", headroom_stub(headroom_bench, values))
-    assert figures["margin_tail_compare_0v8"] == pytest.approx(50.0, abs=0.01)
+    assert figures["margin_tail_release_0v8"] == pytest.approx(50.0, abs=0.01)
     assert figures["margin_load_winner_sample_1v2"] == pytest.approx(expected_margin(0.3, 0.01), abs=0.01)
-    assert figures["margin_f_source_compare_1v2_pair"] == pytest.approx(30.0, abs=0.01)
-    # the same tail one instant earlier keeps the default levels
-    assert figures["margin_tail_sample_0v8"] == pytest.approx(expected_margin(0.5, 0.05), abs=0.01)
-    assert figures["compare_headroom"] == pytest.approx(30.0, abs=0.01)
+    assert figures["margin_f_source_freeze_1v2_pair"] == pytest.approx(30.0, abs=0.01)
+    assert figures["margin_input_winner_freeze_1v0_clear"] == pytest.approx(expected_margin(0.12, 0.1), abs=0.01)
+    # the same devices at the other instants keep the default levels
+    assert figures["margin_tail_freeze_0v8"] == pytest.approx(expected_margin(0.5, 0.05), abs=0.01)
+    assert figures["margin_f_source_release_1v2_pair"] == pytest.approx(expected_margin(0.5, 0.05), abs=0.01)
+    assert figures["margin_input_winner_release_1v0_clear"] == pytest.approx(expected_margin(0.5, 0.05), abs=0.01)
+    assert figures["compare_headroom"] == pytest.approx(expected_margin(0.12, 0.1), abs=0.01)
 
 
 @pytest.mark.parametrize("position", ["first", "last"])

@@ -330,7 +330,8 @@ def floor_current(channel):
 # Judged conversions: rivals' level, winner and its level, runner-up and its level, name.
 # The crowd at 0.8 V follows a conversion at 1.2 V, where the extractor sat nearest the supply
 # at ff_hot. In the pair at 1.2 V the two bright inputs share the tail, as at a tie, so their
-# drains sit lowest while both conduct.
+# drains sit lowest while both conduct. A clear winner carries the whole tail through its load
+# and its follower halves, so its drain falls furthest.
 HEADROOM_PLAN = [
     (0.98, 5, 1.00, 4, 0.98, None),
     (1.18, 0, 1.20, 1, 1.18, None),
@@ -338,8 +339,16 @@ HEADROOM_PLAN = [
     (1.18, 3, 1.20, 4, 1.18, "1v2"),
     (0.80, 1, 1.20, 2, 1.191, "1v2_pair"),
     (0.80, 6, 1.20, 5, 0.80, "1v2_clear"),
+    (0.80, 2, 1.00, 3, 0.80, "1v0_clear"),
 ]
-HEADROOM_INSTANTS = {"sample": 7 * TICK - 0.3, "compare": 7.5 * TICK + 10}
+
+# Judged instants: the end of sampling, just before az opens, and just after the latch release
+# and freeze, when the drivers have switched
+HEADROOM_SETTLE = 0.5
+HEADROOM_INSTANTS = {"sample": 7 * TICK - 0.3,
+                     "release": RELEASE_TICK * TICK + HEADROOM_SETTLE,
+                     "freeze": FREEZE_TICK * TICK + HEADROOM_SETTLE}
+COMPARE_INSTANTS = ("release", "freeze")
 COPIED_DEVICES = ["xin", "xtail", "xboost", "xbsw"]
 
 
@@ -377,24 +386,24 @@ def headroom_devices():
     extractor = "@m.xdut.xextractor"
     pfet_lvt = "msky130_fd_pr__pfet_01v8_lvt"
     pfet = "msky130_fd_pr__pfet_01v8"
-    both = ("sample", "compare")
+    every = ("sample",) + COMPARE_INSTANTS
     devices = {}
     for rest, winner, _, runner_up, runner_level, name in HEADROOM_PLAN:
         if name is None:
             continue
         # a runner-up that still shares the tail keeps its load and followers conducting
-        sharing = both if runner_level > rest else ("sample",)
+        sharing = every if runner_level > rest else ("sample",)
         rows = []
-        for role, channel, instants in (("winner", winner, both), ("runner_up", runner_up, both)):
+        for role, channel, instants in (("winner", winner, every), ("runner_up", runner_up, every)):
             probe = f"@m.xcopy_in{channel}.msky130_fd_pr__nfet_01v8_lvt"
             rows.append((f"input_{role}", instants, probe))
-        rows.append(("tail", both, "@m.xcopy_tail.msky130_fd_pr__nfet_01v8"))
+        rows.append(("tail", every, "@m.xcopy_tail.msky130_fd_pr__nfet_01v8"))
         rows.append(("boost", ("sample",), "@m.xcopy_boost.msky130_fd_pr__nfet_01v8"))
-        for role, channel, instants in (("winner", winner, both), ("runner_up", runner_up, sharing)):
+        for role, channel, instants in (("winner", winner, every), ("runner_up", runner_up, sharing)):
             rows.append((f"load_{role}", instants, f"{extractor}.xload{channel}.{pfet_lvt}"))
             rows.append((f"follower_{role}", instants, f"{extractor}.xfol{channel}.{pfet_lvt}"))
             rows.append((f"dump_{role}", instants, f"{extractor}.xdump{channel}.{pfet_lvt}"))
-        rows.append(("f_source", both, f"{extractor}.xfsrc.{pfet}"))
+        rows.append(("f_source", every, f"{extractor}.xfsrc.{pfet}"))
         devices[name] = [(figure, instants, f"{probe}[vds]", f"{probe}[vdsat]")
                          for figure, instants, probe in rows]
     return devices
@@ -423,7 +432,7 @@ def headroom_copies():
 
 
 def headroom_bench():
-    """Saturation margins of the signal path at the end of sampling and 10 ns into the compare phase."""
+    """Saturation margins of the signal path at the end of sampling, the latch release and freeze."""
     release = 20.0
     start = first_tick(release)
     schedule = []
