@@ -64,7 +64,7 @@ layout-plot: layout
 
 # Run each block's shortest benches at the crossings that the locked corners leave out
 crossings: venv rtl layout
-	signoff sim $(CROSSINGS) loop function startup rivals hold headroom --corner ff_hot_1v62,ss_cold_low_rc,ff_hot_high_rc \
+	signoff sim $(CROSSINGS) loop function startup first_copy rivals hold headroom --corner ff_hot_1v62,ss_cold_low_rc,ff_hot_high_rc \
 		-j $(JOBS) --out build/crossings
 
 # Run the eight-channel function bench at 16 MHz (1 MS/s) at three corners

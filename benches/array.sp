@@ -35,9 +35,9 @@ rs6 src6 in6 5k
 rs7 src7 in7 5k
 
 * conversion control and macro, 1 pF on the output
-xctrl vdd 0 clk rst_n win0 win1 win2 win3 win4 win5 win6 win7 az ref trk boost lrst frz
+xctrl vdd 0 clk rst_n win0 win1 win2 win3 win4 win5 win6 win7 az ref trk boost lrst frz park
 + code0 code1 code2 valid code_q0 code_q1 code_q2 valid_q done ctrl_cosim
-xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 iref out az ref trk boost lrst frz
+xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 iref out az ref trk boost lrst frz park
 + win0 win1 win2 win3 win4 win5 win6 win7 saawta
 cload out 0 1p
 

@@ -14,14 +14,14 @@ module logic_tb;
     localparam int latch_release_tick = 9;
 
     // Phase outputs, in the order of the edge records
-    localparam int AZ = 0, REF = 1, TRK = 2, BOOST = 3, LATCH_RST = 4, FREEZE = 5, DONE = 6;
-    localparam int signals = 7;
+    localparam int AZ = 0, REF = 1, TRK = 2, BOOST = 3, LATCH_RST = 4, FREEZE = 5, DONE = 6, PARK = 7;
+    localparam int signals = 8;
 
     logic clk = 1'b0;
     logic rst_n;
     logic [7:0] win = 8'd0;
 
-    logic az, ref_s, trk, boost, latch_rst, freeze, valid, valid_q, done;
+    logic az, ref_s, trk, boost, latch_rst, freeze, park, valid, valid_q, done;
     logic [2:0] code, code_q;
 
     real vdd = 1.8;
@@ -38,7 +38,7 @@ module logic_tb;
     saawta_ctrl dut (
         .clk(clk), .rst_n(rst_n), .win(win),
         .az(az), .ref_s(ref_s), .trk(trk), .boost(boost), .latch_rst(latch_rst), .freeze(freeze),
-        .code(code), .valid(valid), .code_q(code_q), .valid_q(valid_q), .done(done)
+        .park(park), .code(code), .valid(valid), .code_q(code_q), .valid_q(valid_q), .done(done)
     );
 
     saawta_model macro (
@@ -140,6 +140,11 @@ module logic_tb;
     always @(latch_rst) record(LATCH_RST, latch_rst);
     always @(freeze) record(FREEZE, freeze);
     always @(done) record(DONE, done);
+    always @(park) record(PARK, park);
+
+    // Time of the last park edge, for the checks at a reset release
+    realtime park_changed_ns = 0.0;
+    always @(park) park_changed_ns = $realtime;
 
     // Expected edges, in half ticks from tick 0. The first conversion after a
     // reset has no result to report and nothing to open at tick 0.
@@ -156,6 +161,7 @@ module logic_tb;
             TRK: return half_ticks(15, -1);
             LATCH_RST: return first ? 32'd0 : half_ticks(0, -1);
             FREEZE: return half_ticks(28, -1);
+            PARK: return 32'd0;
             default: return first ? 32'd0 : half_ticks(2, -1);
         endcase
     endfunction
@@ -166,6 +172,7 @@ module logic_tb;
             BOOST: return half_ticks(15, -1);
             TRK, FREEZE: return first ? 32'd0 : half_ticks(0, -1);
             LATCH_RST: return half_ticks(2 * latch_release_tick, -1);
+            PARK: return first ? half_ticks(0, -1) : 32'd0;
             default: return first ? 32'd0 : half_ticks(4, -1);
         endcase
     endfunction
@@ -182,7 +189,7 @@ module logic_tb;
     endfunction
 
     task automatic check_sequence(input string segment, input int conversions);
-        string names [0:signals-1] = '{"az", "ref_s", "trk", "boost", "latch_rst", "freeze", "done"};
+        string names [0:signals-1] = '{"az", "ref_s", "trk", "boost", "latch_rst", "freeze", "done", "park"};
         string texts [0:signals-1] = '{
             "closes at tick 1 and opens at tick 7",
             "closes at tick 1 and opens at tick 7",
@@ -190,7 +197,8 @@ module logic_tb;
             "closes at tick 1 and opens at tick 7.5",
             $sformatf("asserted at tick 0 and released at tick %0d", latch_release_tick),
             "asserted at ticks 14 and 15",
-            "one clock wide at tick 1 after each result"};
+            "one clock wide at tick 1 after each result",
+            "falls at tick 0 of the first conversion and stays low"};
         for (int s = 0; s < signals; s++) begin
             int wrong = 0;
             string detail = "";
@@ -222,6 +230,15 @@ module logic_tb;
         if (az !== 1'b0 && latch_rst !== 1'b1) latches_open_in_sample++;
         if (latch_rst !== 1'b1 && trk !== 1'b1) latches_open_outside_compare++;
         if (freeze !== 1'b0 && latch_rst !== 1'b0) freeze_in_reset++;
+    end
+
+    // Park, judged whenever it or the reset moves
+    int park_low_in_reset = 0, park_high_in_conversion = 0;
+
+    always @(park or rst_n) begin
+        #0.001;
+        if (rst_n === 1'b0 && park !== 1'b1) park_low_in_reset++;
+        if (rst_n === 1'b1 && $realtime > start_ns && park !== 1'b0) park_high_in_conversion++;
     end
 
     // Latch vectors, registered
@@ -279,19 +296,34 @@ module logic_tb;
 
     // Reset in the middle of a conversion
 
-    task automatic release_reset(input realtime t);
+    task automatic release_reset(input string segment, input realtime t);
         wait_until(t);
         rst_n = 1'b1;
         start_ns = next_rising_edge(t);
         clear_records;
         recording = 1'b1;
+
+        // Check that park holds up to the first edge and falls on it
+        wait_until(start_ns - 0.01);
+        check($sformatf("%s: park held from the release at %0.2f ns to the first edge at %0.2f ns", segment, t, start_ns),
+              park === 1'b1 && park_changed_ns < t,
+              $sformatf("park %b, last edge at %0.3f ns", park, park_changed_ns));
+        wait_until(start_ns + 0.01);
+        check($sformatf("%s: park falls on the first edge, at tick 0", segment),
+              park === 1'b0 && park_changed_ns > start_ns - 0.001 && park_changed_ns < start_ns + 0.001,
+              $sformatf("park %b, last edge at %0.3f ns", park, park_changed_ns));
     endtask
 
-    task automatic reset_case(input string segment, input int conversion, input real tick);
+    task automatic reset_case(input string segment, input int conversion, input real tick, input real release_ns);
+        realtime asserted_ns;
         wait_until(at(start_ns, conversion, tick));
         recording = 1'b0;
         rst_n = 1'b0;
+        asserted_ns = $realtime;
         #0.01;
+        check($sformatf("%s: park rises at once", segment),
+              park === 1'b1 && park_changed_ns == asserted_ns,
+              $sformatf("park %b, last edge at %0.3f ns", park, park_changed_ns));
         check($sformatf("%s: every phase output goes to its reset state at once", segment),
               {az, ref_s, trk, boost, latch_rst, freeze} === 6'b000010,
               $sformatf("az %b ref_s %b trk %b boost %b latch_rst %b freeze %b",
@@ -301,8 +333,8 @@ module logic_tb;
               $sformatf("done %b valid_q %b code_q %0d", done, valid_q, code_q));
         win = 8'd0;
 
-        // Release the reset between edges and run a fresh conversion
-        release_reset($realtime + 2.3 * tick_ns);
+        // Release the reset and run a fresh conversion
+        release_reset(segment, asserted_ns + release_ns);
         vector_case($sformatf("%s: first conversion after reset gives latch 5", segment), 0, 8'b0010_0000);
         vector_case($sformatf("%s: second conversion after reset gives latch 2", segment), 1, 8'b0000_0100);
         wait_until(at(start_ns, 2, 0.5));
@@ -361,8 +393,10 @@ module logic_tb;
               $sformatf("az %b ref_s %b trk %b boost %b latch_rst %b freeze %b", az, ref_s, trk, boost, latch_rst, freeze));
         check("reset: no result", {done, valid_q, code_q} === 5'b00000,
               $sformatf("done %b valid_q %b code_q %0d", done, valid_q, code_q));
+        check("reset: park set", park === 1'b1, $sformatf("park %b", park));
 
-        release_reset(23.0);
+        // Release 0.5 ns after an edge
+        release_reset("first run", 23.0);
 
         // First conversion: no latch set
         vector_case("no latch set", 0, 8'd0);
@@ -437,11 +471,14 @@ module logic_tb;
         // Reset at the done tick, in the compare phase with a latch set, and after the capture
         apply_vector(conversion + 2, 8'b0000_0001);
         clear_vector(conversion + 3);
-        reset_case("reset at tick 1.3 with done high", conversion + 3, 1.3);
+        reset_case("reset at tick 1.3 with done high", conversion + 3, 1.3, 2.3 * tick_ns);
         apply_vector(2, 8'b0001_0000);
-        reset_case("reset at tick 11.3 with latch 4 set", 2, 11.3);
+        reset_case("reset at tick 11.3 with latch 4 set", 2, 11.3, 2.3 * tick_ns);
         apply_vector(2, 8'b0001_0000);
-        reset_case("reset at tick 15.3 after the capture", 2, 15.3);
+        reset_case("reset at tick 15.3 after the capture", 2, 15.3, 2.3 * tick_ns);
+
+        // Reset in the sample phase, released just before an edge
+        reset_case("reset at tick 6.3, released 0.1 ns before an edge", 2, 6.3, 2.7 * tick_ns - 0.1);
 
         // Rules of the sequence over the whole run
         check("trk never closed while ref is closed", overlaps_trk_ref == 0, $sformatf("%0d times", overlaps_trk_ref));
@@ -453,6 +490,9 @@ module logic_tb;
               $sformatf("%0d times", latches_open_outside_compare));
         check("freeze only while the latches are released", freeze_in_reset == 0, $sformatf("%0d times", freeze_in_reset));
         check("no phase output edge to X or Z", unknown_edges == 0, $sformatf("%0d edges", unknown_edges));
+        check("park high whenever rst_n is low", park_low_in_reset == 0, $sformatf("%0d times", park_low_in_reset));
+        check("park low from tick 0 of the first conversion until the next reset", park_high_in_conversion == 0,
+              $sformatf("%0d times", park_high_in_conversion));
 
         $display("phase_samples = %0d", phase_samples);
         $display("checks = %0d", checks);

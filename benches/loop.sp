@@ -28,6 +28,7 @@ rin7 vrest in7 5k
 vhigh high 0 {vdd}
 rwin0 high win0 1k
 rany high any 1k
+rpark 0 park 1k
 rwin1 0 win1 1k
 rwin2 0 win2 1k
 rwin3 0 win3 1k
@@ -47,7 +48,7 @@ lbreak out fb 1g
 cinject fb inject 1
 vinject inject 0 dc 0 ac 1
 
-xfollower vdd 0 ibn in0 in1 in2 in3 in4 in5 in6 in7 win0 win1 win2 win3 win4 win5 win6 win7 any vbo out fb wta_follower
+xfollower vdd 0 ibn in0 in1 in2 in3 in4 in5 in6 in7 win0 win1 win2 win3 win4 win5 win6 win7 any park vbo out fb wta_follower
 
 * Maximum extractor loop, on its own nodes and supply. Channel 0 wins clearly, and the
 * output path's plate is held low as the follower holds it in every compare phase.

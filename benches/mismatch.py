@@ -37,7 +37,8 @@ STEP = 0.4
 LEVELS = ["saawta"]
 SOURCE_RESISTANCE = "5k"
 CONTROL_RESISTANCE = "1k"
-CONTROLS = ["az", "ref", "trk", "boost", "lrst", "frz"]
+# park stays low throughout, because the run starts inside its first conversion, after the reset
+CONTROLS = ["az", "ref", "trk", "boost", "lrst", "frz", "park"]
 
 LOG_ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                         r"transient op started|unable to open|no such command|undefined parameter|"
@@ -235,7 +236,7 @@ def deck(schedule, header, netlist, data):
     lines.append("")
 
     lines += ["* macro with 1 pF on the output",
-              "xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 iref out az ref trk boost lrst frz",
+              "xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 iref out az ref trk boost lrst frz park",
               "+ win0 win1 win2 win3 win4 win5 win6 win7 saawta",
               "cload out 0 1p", ""]
 

@@ -46,6 +46,11 @@ COPY_SLEWING = (0.8, 0.4)
 COPY_SETTLED = (0.1, 0.03)
 COPY_STILL = (2.0, 0.2e-3)
 
+# The park level is the mean of out over 4 ns that end 1 ns before the release of rst_n, where
+# out must move less than 2 mV (ns, ns, V)
+PARK_WINDOW = (4.0, 1.0)
+PARK_STILL = 2e-3
+
 FAILED_TIME = 1000.0
 
 LOG_ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
@@ -157,9 +162,9 @@ def deck(header, netlist, control, conversions, data):
         text = " ".join(f"{time:g}n {level:.4f}" for time, level in input_points(conversions, k))
         lines += [f"vin{k} src{k} 0 pwl({text})", f"rs{k} src{k} in{k} 5k"]
     lines += ["", "* conversion control and macro, 1 pF on the output",
-              "xctrl vdd 0 clk rst_n win0 win1 win2 win3 win4 win5 win6 win7 az ref trk boost lrst frz",
+              "xctrl vdd 0 clk rst_n win0 win1 win2 win3 win4 win5 win6 win7 az ref trk boost lrst frz park",
               "+ code0 code1 code2 valid code_q0 code_q1 code_q2 valid_q done ctrl_cosim",
-              "xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 iref out az ref trk boost lrst frz",
+              "xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 iref out az ref trk boost lrst frz park",
               "+ win0 win1 win2 win3 win4 win5 win6 win7 saawta", "cload out 0 1p", ""]
 
     saves = ["v(vdd)", "v(xdut.az_n)", "v(boost)", "v(valid)", "v(code_q0)", "v(code_q1)", "v(code_q2)",
@@ -372,6 +377,21 @@ def transistor_copy(data, conversions, decisions):
         raise MeasurementError("no copy step large enough to time")
     return {"copy_offset_v": sum(offsets) / len(offsets), "copy_slew_rate_v_per_ns": sum(slews) / len(slews),
             "copy_time_constant_ns": sum(constants) / len(constants)}
+
+
+def park_level(data, release=RELEASE):
+    """Mean of out (V) in reset, before the release of rst_n, where park holds the follower."""
+    time = [value * 1e9 for value in data[next(iter(data))]]
+    out = column(data, "out")
+    span, gap = PARK_WINDOW
+    start, stop = release - gap - span, release - gap
+    level = integral(time, out, start, stop) / span
+    inside = [value for moment, value in zip(time, out) if start < moment < stop]
+    inside += [interpolate(time, out, start), interpolate(time, out, stop)]
+    if max(inside) - min(inside) >= PARK_STILL:
+        raise MeasurementError(f"out moves {(max(inside) - min(inside)) * 1e3:.1f} mV in reset "
+                               f"between {start:g} and {stop:g} ns, so it is not parked")
+    return level
 
 
 def transistor_supply(data, conversions):
@@ -717,7 +737,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     # Point the control's co-simulation at this project
-    program = ROOT / "build" / "rtl" / "saawta_ctrl.vvp"
+    program = ROOT / "build" / "rtl" / "ctrl_cosim.vvp"
     if not program.is_file():
         raise MeasurementError(f"no {program}; run make rtl first")
     template = (ROOT / "benches" / "ctrl_cosim.inc").read_text()
@@ -744,6 +764,7 @@ def main():
              for conversion in conversions if conversion["measured"]]
     parameters.update(fit_race(cases, parameters))
     parameters.update(transistor_copy(traces, conversions, transistor))
+    parameters["park_level_v"] = park_level(traces)
     parameters.update(transistor_supply(traces, conversions))
     name = f"saawta_params_{corner}.svh"
     parameter_file(folder / name, corner, parameters,

@@ -11,7 +11,7 @@ module reset_tb;
     logic rst_n;
     logic [7:0] win;
 
-    logic az, ref_s, trk, boost, latch_rst, freeze, valid, valid_q, done;
+    logic az, ref_s, trk, boost, latch_rst, freeze, park, valid, valid_q, done;
     logic [2:0] code, code_q;
 
     real vdd = 0.0;
@@ -28,7 +28,7 @@ module reset_tb;
     saawta_ctrl dut (
         .clk(clk), .rst_n(rst_n), .win(win),
         .az(az), .ref_s(ref_s), .trk(trk), .boost(boost), .latch_rst(latch_rst), .freeze(freeze),
-        .code(code), .valid(valid), .code_q(code_q), .valid_q(valid_q), .done(done)
+        .park(park), .code(code), .valid(valid), .code_q(code_q), .valid_q(valid_q), .done(done)
     );
 
     saawta_model macro (
@@ -55,7 +55,7 @@ module reset_tb;
 
     task automatic sample(input string when, input bit with_live_code);
         samples++;
-        count(when, "az ref_s trk boost latch_rst freeze", {az, ref_s, trk, boost, latch_rst, freeze}, 6);
+        count(when, "az ref_s trk boost latch_rst freeze park", {az, ref_s, trk, boost, latch_rst, freeze, park}, 7);
         count(when, "code_q valid_q done", {code_q, valid_q, done}, 5);
         count(when, "model code_q valid_q done", {model_code_q, model_valid_q, model_done}, 5);
         count(when, "model code valid", {model_code, model_valid}, 4);

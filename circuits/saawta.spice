@@ -1,6 +1,6 @@
 * saawta analog macro
 
-.subckt saawta vdd vss in0 in1 in2 in3 in4 in5 in6 in7 iref out az ref trk boost lrst frz
+.subckt saawta vdd vss in0 in1 in2 in3 in4 in5 in6 in7 iref out az ref trk boost lrst frz park
 + win0 win1 win2 win3 win4 win5 win6 win7
 
 * switch drivers
@@ -27,7 +27,7 @@ xlatch7 vdd vss fd7 vbp rst hold win7 wta_latch
 
 * output follower, in unity gain
 xfollower vdd vss ibn in0 in1 in2 in3 in4 in5 in6 in7 win0 win1 win2 win3 win4 win5 win6 win7
-+ any vbo out out wta_follower
++ any park vbo out out wta_follower
 
 * bias and vr
 xbias vdd vss iref xr vbp ibn vr vbb wta_bias
@@ -68,6 +68,7 @@ cw_win7 win7 vss 15f
 cw_rst rst vss 30f
 cw_hold hold vss 30f
 cw_any any vss 20f
+cw_park park vss 20f
 
 * estimated wire loads, inputs to array and selector
 cw_in0 in0 vss 20f

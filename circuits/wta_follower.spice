@@ -1,5 +1,5 @@
 * saawta output follower
-.subckt wta_follower vdd vss ibn in0 in1 in2 in3 in4 in5 in6 in7 win0 win1 win2 win3 win4 win5 win6 win7 any vbo out fb
+.subckt wta_follower vdd vss ibn in0 in1 in2 in3 in4 in5 in6 in7 win0 win1 win2 win3 win4 win5 win6 win7 any park vbo out fb
 
 * bias mirror
 * 10 uA diode, L=1 for output resistance
@@ -102,6 +102,22 @@ xdn6 sel winb6 sel vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd
 xdp6 sel win6 sel vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xdn7 sel winb7 sel vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xdp7 sel win7 sel vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+
+* park level for sel while the control is in reset
+* No latch is set in reset, so sel would float down to its leakage level (0.12 V at ss_hot) and
+* the first copy would have to slew up by 1.1 V. 0.55 vdd is 0.89 to 1.09 V, inside the input range.
+* 450 and 550 kohm at tt, 1.8 uA, ratioed so the level holds at every corner
+xpk_top vdd park_level vss sky130_fd_pr__res_high_po_0p35 l=450
+xpk_bottom park_level vss vss sky130_fd_pr__res_high_po_0p35 l=550
+
+* local complement of park
+xpkbn parkb park vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nf=1
+xpkbp parkb park vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+
+* park switch
+* lvt pair as in the selector, small, since it has a whole reset to settle sel
+xpsn park_level park sel vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xpsp park_level parkb sel vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
 * output-path bottom plate
 * holds the plate below the input range in every compare phase, so the output path never

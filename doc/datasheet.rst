@@ -47,7 +47,8 @@ Ports
      - digital input
      - reset, active low, asserted asynchronously; release it from a register on ``clk``,
        because the control has no reset synchroniser and its flow times the release like any
-       other input
+       other input. At power-up hold it low for at least 2 us after ``vdd`` and the reference
+       current have reached their levels
    * - ``code[2:0]``, ``valid``
      - digital output
      - live winner code, ``valid`` high while exactly one latch is set
@@ -59,7 +60,8 @@ Ports
      - one clock wide in tick 1, when ``code_q`` and ``out`` hold the last conversion's result
 
 Inside the macro the conversion control drives ``az``, ``ref``, ``trk``, ``boost``,
-``latch_rst`` and ``freeze`` into the switch drivers and reads ``win[7:0]`` from the latches.
+``latch_rst`` and ``freeze`` into the switch drivers and ``park`` into the output follower, and
+reads ``win[7:0]`` from the latches.
 
 Conversion sequence
 -------------------
@@ -118,8 +120,9 @@ Using saawta
 Reference current
    Sink 10 uA into ``iref`` from a source that stays in compliance with the pin near 0.6 to
    0.7 V (loop bench operating points, four corners). The pin is the gate of the tail mirror and
-   carries a 0.8 pF MIM decoupling capacitor. Every bias in the macro is mirrored from this
-   current, the latch floors included. No bench runs at another reference current.
+   carries a 6.3 pF MIM decoupling capacitor (56 by 56 um), which your source charges at
+   power-up. Every bias in the macro is mirrored from this current, the latch floors included.
+   No bench runs at another reference current.
 
 Inputs
    Drive each input from 5 kohm or less. The benches use exactly 5 kohm with real edges. In every
@@ -146,8 +149,41 @@ Reading ``out``
 Reset
    ``rst_n`` clears the sequencer at once. The first conversion starts on the first rising
    ``clk`` edge after release, and its result appears with ``done`` in tick 1 of the second
-   conversion. After the supply ramps up with ``iref`` present, the first conversion is right
-   (``startup`` row).
+   conversion. While ``rst_n`` is low, and up to that first edge, the control holds ``park``
+   high. No latch is set in reset, so ``park`` ties the follower's hold node to 0.55 ``vdd``
+   (0.89 V at 1.62 V, 1.09 V at 1.98 V), and ``out`` sits at that level. The first copy after a
+   reset of any length therefore starts inside the input range and settles like any other
+   (``first_copy`` row, taken after a reset held from the operating point).
+
+   At power-up, hold ``rst_n`` low for at least 2 us after ``vdd`` and the 10 uA reference
+   current have reached their levels. In that time the reference current charges the
+   capacitor on ``iref``, and the follower's bias settles through its 200 kohm and 1.8 pF
+   filter. The ``startup`` bench starts from a discharged macro, ramps the supply and the
+   reference current together in 10 ns, and releases ``rst_n`` 2 us later. It judges the code
+   and ``out`` (within 15 mV of the winning input before the next sample phase) in each of the
+   first five conversions, and every corner gives both right from the first conversion.
+
+   A shorter wait gives no valid code for several conversions and leaves ``out`` wrong for
+   longer. The same bench with ``rst_n`` released earlier, run outside CI on the present
+   circuits (extracted array, other blocks from their schematics), gave:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 20 80
+
+      * - Wait
+        - First conversions after the release
+      * - 100 ns
+        - no valid code in the first four (ff_hot) to seven (ss_cold) conversions, and ``out``
+          60 to 920 mV off the winning input through all ten conversions run
+      * - 1 us
+        - every code right, ``out`` 50 to 490 mV off in the first three conversions, and still
+          57 mV off in the fifth at ss_cold
+      * - 1.5 us
+        - every code right, ``out`` within 15 mV from the first conversion at tt and ff_hot, the
+          second at ss_hot and the third at ss_cold
+      * - 2 us
+        - every code right, ``out`` within 3.5 mV from the first conversion at every corner
 
 Electrical characteristics
 --------------------------
@@ -177,9 +213,14 @@ The residual offset is what auto-zero leaves: beta mismatch of the input devices
 loads, attenuation mismatch of the capacitors against their parasitics, and switch charge
 injection. The mismatch bench takes each channel's tie against channel 0 after a fresh
 auto-zero, with the six other inputs 20 mV lower, at 1.2 V (tt, ss_cold, ss_hot) or 0.8 V
-(ff_hot), where the attenuation term is largest. Each channel's offset is printed relative to
-the mean of the eight, scaled by the square root of 8/7. The pair rows take the raw tie
-difference of every pair, so an offset common to all seeds counts as well.
+(ff_hot). The table gives the level beside each offset and pair figure. Each channel's offset is
+printed relative to the mean of the eight, scaled by the square root of 8/7. The pair rows take
+the raw tie difference of every pair, so an offset common to all seeds counts as well.
+
+These conditions are not the worst ones. Offsets taken at 0.8 V were larger than at 1.2 V at
+every corner, and the spread between channels was larger with all eight inputs equal than with
+six of them 20 mV lower, so the table does not give the worst case and the margin to the 2 mV
+rows and the 9 mV resolution is smaller than it suggests.
 
 Decision time
 ^^^^^^^^^^^^^
@@ -327,7 +368,7 @@ channel's residual offset, the extractor's split of the follower current among t
 channels, the race of the eight latches from the release (each integrates its share less the
 floor, the first to reach the trip charge sets, and a second that reaches it within the lockout
 delay sets too, so a near tie gives no valid code), reset and freeze, the copy to ``out`` with its
-settling and copy error, and the supply current. The follower current, the floor, the trip
+settling and copy error, ``out`` at the park level in reset, and the supply current. The follower current, the floor, the trip
 charge and the latch and lockout delays are measured on the latch devices of the transistor run,
 and only the share voltage and the settling time constant are fitted (``model/README.md``).
 

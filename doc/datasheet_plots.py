@@ -17,6 +17,7 @@ FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 LIMIT_TEXT = re.compile(r"\((at (?:most|least) [^)]*)\)")
 STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|missed) on [^:]*: (.*)$")
 CELL_LINE = re.compile(r"^\* (wta_\w+)(, extracted by (\w+))?\s*$")
+TIE_LINE = re.compile(r"^mismatch: ties at (\S+) V\b")
 FAILED_COPY = 1000.0
 CHANNELS = 8
 # The model bench's series: seven equal rivals with the winner near 0.8 V, the same at 1.2 V,
@@ -138,6 +139,20 @@ def channel_offsets(run, corner):
         figures = read_figures(path)
         seeds.append([figure(figures, f"offset_ch{k}", path) for k in range(CHANNELS)])
     return seeds
+
+
+def tie_level(run, corner):
+    """Input level (V) of the mismatch bench's ties at one corner, the same in every seed."""
+    levels = set()
+    for folder in sample_folders(run, "mismatch", corner):
+        path = bench_log(run, "mismatch", folder)
+        found = [match.group(1) for match in map(TIE_LINE.match, path.read_text().splitlines()) if match]
+        if len(found) != 1:
+            raise InputError(f"{path} prints its tie level {len(found)} times, not once")
+        levels.add(number(found[0], f"{path}: tie level"))
+    if len(levels) != 1:
+        raise InputError(f"the mismatch seeds at {corner} tie at {sorted(levels) or 'no level'} V, not at one level")
+    return levels.pop()
 
 
 def channel_sigmas(seeds):
@@ -368,6 +383,7 @@ def collect(run):
         seeds = channel_offsets(run, corner)
         check_sigmas(channel_sigmas(seeds), listed, corner)
         data["offsets"][corner] = seeds
+        level = tie_level(run, corner)
 
         function = bench_log(run, "function", corner)
         hold = bench_log(run, "hold", corner)
@@ -382,6 +398,7 @@ def collect(run):
         margin, crossing, undecided = extractor_margin(run / "spec" / "loop" / corner / "post.log")
         right, run_seeds, failures = rival_seeds(run, corner)
         data["per_corner"][corner] = {
+            "tie_level": level,
             "supply_current": figure(function_figures, "supply_current", function),
             "out_settle": figure(hold_figures, "out_settle", hold),
             "vr": [figure(decision_figures, f"vr_{level}", decision) for level in ("0v8", "1v2")],
@@ -451,6 +468,9 @@ def characteristics(data, command, model_missing, limits, name=None):
                   for value in by_corner.get(corner, [])]
         return max(values) if values else None
 
+    def tie(corner):
+        return cell(per[corner]["tie_level"], 1, "V")
+
     def copy(corner):
         summary = worst_copy(data["copy"].get(corner, []))
         text = cell(summary["worst_measured"], 1, "mV")
@@ -492,7 +512,8 @@ def characteristics(data, command, model_missing, limits, name=None):
          lambda corner: cell(corner_value(listed, "decision_time", corner), 1, "ns")),
         ("Conversions right of 100 at 10 MS/s", "hundred_cycles", count("hundred_cycles")),
         ("Channels that win once each", "function_corners", count("function_corners")),
-        ("First right conversion after the supply ramp", "startup", count("startup")),
+        ("First conversion after power-up with the right code and out within 15 mV", "startup",
+         count("startup")),
         ("Close rival, both orders right", "close_rival", count("close_rival")),
         ("Near rival, both orders right", "near_rival", count("near_rival")),
         ("Crowd of seven rivals 9 mV under, both levels right", "crowd_rival", count("crowd_rival")),
@@ -501,15 +522,18 @@ def characteristics(data, command, model_missing, limits, name=None):
          race_gap),
         ("Two inputs 2 mV apart at 1.2 V, valid code for one of them (1 yes, 0 no)", "",
          lambda corner: cell(per[corner]["near_tie_valid"], 0)),
-        ("Residual offset sigma, worst channel", "offset_sigma_ch0",
-         lambda corner: cell(offsets(corner), 3, "mV")),
-        ("Residual offset sigma, worst channel (stretch)", "offset_sigma_ch0_stretch",
-         lambda corner: cell(offsets(corner), 3, "mV")),
-        ("Tie between two channels, mean and three sigma, worst pair", "offset_pair_0_1",
-         lambda corner: cell(pairs(corner), 2, "mV")),
+        ("Residual offset sigma, worst channel, each channel tied with channel 0 at the level given "
+         "while the six other inputs sit 20 mV lower", "offset_sigma_ch0",
+         lambda corner: f"{cell(offsets(corner), 3, 'mV')} at {tie(corner)}"),
+        ("Residual offset sigma, worst channel (stretch), same condition", "offset_sigma_ch0_stretch",
+         lambda corner: f"{cell(offsets(corner), 3, 'mV')} at {tie(corner)}"),
+        ("Tie between two channels, mean and three sigma, worst pair, same condition", "offset_pair_0_1",
+         lambda corner: f"{cell(pairs(corner), 2, 'mV')} at {tie(corner)}"),
         ("Copy error, worst seed", "copy_error", copy),
         ("Held output from done to the next decision", "out_hold",
          lambda corner: cell(corner_value(listed, "out_hold", corner), 1, "mV")),
+        ("First copy after a long reset, 1.20 V over 1.18 V, before the next sample phase", "first_copy",
+         lambda corner: cell(corner_value(listed, "first_copy", corner), 2, "mV")),
         ("Output within 15 mV after valid, worst full-range step", "",
          lambda corner: cell(per[corner]["out_settle"], 1, "ns")),
         ("Supply current, average at 10 MS/s", "supply_current", supply),

@@ -336,3 +336,9 @@ severity, the fix, and the bench or run that covers it. Bench names are those of
      - Rewritten from the closing CI run, ``make crossings`` and ``make model-record`` on the
        present circuits.
      - ``signoff/pending``; README; ``doc/datasheet.rst``
+   * - R41
+     - After a long reset no latch is set, so ``sel`` leaked to 0.12 V (ss_hot) and the first copy
+       was 52 mV off.
+     - misses the copy row once
+     - ``park`` ties ``sel`` to 0.55 ``vdd`` in reset.
+     - ``first_copy``

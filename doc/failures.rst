@@ -808,3 +808,38 @@ The mismatch times are those of each seed's ngspice run. Other simulations share
 single runs vary by about 15 %. The two benches that came out slower were therefore rerun from
 their run folders, with and without KLU at the same time: ``hold`` took 52 s against 58 s, and
 seed 1 of ``mismatch`` 25.7 s against 33.4 s.
+
+The first copy after a long reset started from the leakage level
+------------------------------------------------------------------
+
+No latch is set in reset, so no selector switch is closed and the follower's hold node ``sel``
+(0.4 pF) floats. After a long reset it sat at its leakage level, 0.12 V at ss_hot, and when the
+first latch set, the follower had to slew ``out`` up by about 1.1 V, well outside the 0.4 V input
+range it is sized for. Its rising slew at ss_hot (about 28 mV/ns, the 30 uA tail on the 1.06 pF
+Miller capacitor) does not cover that in the 44 ns from the decision to the next sample phase.
+
+No bench had judged ``out`` in the first conversion after reset, and the benches' operating
+point hid the case as well: d_cosim starts every output at 0 there, so the latches were released,
+all eight set and ``sel`` sat at the mean of the inputs. The conversion control is now
+co-simulated through ``benches/ctrl_cosim.sv``, which sends the latch reset inverted, and
+``ctrl_cosim.inc`` inverts it back, so the operating point of every bench is the control's reset
+state. The new ``first_copy`` bench (1.20 V over seven inputs at 1.18 V) then gave, on the
+extracted array with the other blocks from their schematics:
+
+=======  ================  ========================  =============================
+Corner   ``sel`` in reset  ``out`` error, tick 15.9  ``out`` error, next tick 0.95
+=======  ================  ========================  =============================
+ss_hot   0.121 V           189.6 mV                  52.0 mV
+tt       0.899 V           0.5 mV                    0.3 mV
+ss_cold  0.810 V           2.7 mV                    1.1 mV
+ff_hot   0.256 V           2.0 mV                    0.4 mV
+=======  ================  ========================  =============================
+
+The control now has an output ``park``, high while ``rst_n`` is low and up to tick 0 of the first
+conversion, and while it is high the follower ties ``sel`` through a small lvt transmission gate
+to a divider at 0.55 ``vdd`` (0.89 to 1.09 V, 1.8 uA). The park output is inverted in the
+co-simulation like the latch reset. With it ``first_copy`` gave 1.0 mV at ss_hot, 0.8 mV at
+ss_cold, 0.2 mV at tt and 0.04 mV at ff_hot (``signoff sim signoff/saawta.toml first_copy``). The
+same bench with the winner at 0.82 V over 0.80 V gave 0.2 mV at ss_hot, with 0.99 V over 0.97 V
+0.5 mV, and at ss_hot with a 1.98 V supply and at ff_hot with high resistors and capacitors
+0.3 mV.

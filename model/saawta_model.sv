@@ -17,6 +17,7 @@ module saawta_analog (
     input  logic       boost,
     input  logic       latch_rst,
     input  logic       freeze,
+    input  logic       park,
     output logic [7:0] win,
     output real        supply_current
 );
@@ -88,7 +89,7 @@ module saawta_analog (
 
     initial begin
         win = 8'd0;
-        out = 0.0;
+        out = park_level_v;
         inputs_moved = 1'b1;
         quiet = 1'b0;
         wait_ns = step_ns;
@@ -106,7 +107,7 @@ module saawta_analog (
         forever begin
             // Step while something moves, else wait
             if (quiet)
-                @(az or latch_rst or freeze or inputs_changed);
+                @(az or latch_rst or freeze or park or inputs_changed);
             else
                 #(wait_ns);
             elapsed_ns = $realtime - last_ns;
@@ -193,13 +194,16 @@ module saawta_analog (
             racing = !latch_rst && !freeze
                      && (first_crossing_ns < 0.0 || $realtime <= first_crossing_ns + lockout_delay_ns || pending);
 
-            // Copy: the selected input reaches out with slewing and first-order settling
+            // Copy: park holds out at the park level, else the selected input reaches out
+            // with slewing and first-order settling
             selected = -1;
             for (int k = 0; k < 8; k++)
                 if (win[k])
                     selected = k;
+            if (park)
+                out = park_level_v;
             copy_target_v = out;
-            if ($countones(win) == 1) begin
+            if (!park && $countones(win) == 1) begin
                 copy_target_v = input_v[selected] + copy_offset_v;
                 copy_change_v = (copy_target_v - out) * elapsed_ns / copy_time_constant_ns;
                 copy_limit_v = copy_slew_rate_v_per_ns * elapsed_ns;
@@ -236,19 +240,19 @@ module saawta_model (
 );
 
     logic [7:0] win;
-    logic az, ref_s, trk, boost, latch_rst, freeze;
+    logic az, ref_s, trk, boost, latch_rst, freeze, park;
 
     saawta_ctrl ctrl (
         .clk(clk), .rst_n(rst_n), .win(win),
         .az(az), .ref_s(ref_s), .trk(trk), .boost(boost), .latch_rst(latch_rst), .freeze(freeze),
-        .code(code), .valid(valid), .code_q(code_q), .valid_q(valid_q), .done(done)
+        .park(park), .code(code), .valid(valid), .code_q(code_q), .valid_q(valid_q), .done(done)
     );
 
     saawta_analog analog (
         .vdd(vdd), .in0(in0), .in1(in1), .in2(in2), .in3(in3),
         .in4(in4), .in5(in5), .in6(in6), .in7(in7), .iref(iref), .out(out),
         .az(az), .ref_s(ref_s), .trk(trk), .boost(boost), .latch_rst(latch_rst), .freeze(freeze),
-        .win(win), .supply_current(supply_current)
+        .park(park), .win(win), .supply_current(supply_current)
     );
 
 endmodule

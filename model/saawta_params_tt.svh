@@ -3,16 +3,17 @@
 // signoff sim signoff/saawta.toml model --corner tt
 
 localparam real residual_offset_sigma_v = 0.002;
-localparam real follower_current_0v8_a = 1.58103e-05;
-localparam real follower_current_1v2_a = 1.62504e-05;
-localparam real floor_current_a = 1.34254e-06;
-localparam real trip_charge_fc = 42.2826;
-localparam real latch_delay_ns = 0.579892;
-localparam real lockout_delay_ns = 0.685474;
-localparam real share_voltage_v = 0.00317369;
+localparam real follower_current_0v8_a = 1.90889e-05;
+localparam real follower_current_1v2_a = 1.91873e-05;
+localparam real floor_current_a = 1.60093e-06;
+localparam real trip_charge_fc = 42.5982;
+localparam real latch_delay_ns = 0.551916;
+localparam real lockout_delay_ns = 0.660001;
+localparam real share_voltage_v = 0.00259017;
 localparam real settling_time_constant_ns = 43.75;
-localparam real copy_offset_v = -3.12127e-05;
-localparam real copy_slew_rate_v_per_ns = 0.0237608;
-localparam real copy_time_constant_ns = 3.60111;
-localparam real supply_current_sample_a = 0.000629741;
-localparam real supply_current_compare_a = 0.000318016;
+localparam real copy_offset_v = -0.000168977;
+localparam real copy_slew_rate_v_per_ns = 0.0241339;
+localparam real copy_time_constant_ns = 3.72428;
+localparam real park_level_v = 0.989804;
+localparam real supply_current_sample_a = 0.000563796;
+localparam real supply_current_compare_a = 0.000397483;

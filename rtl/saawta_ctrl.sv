@@ -12,6 +12,7 @@ module saawta_ctrl (
     output logic       boost,
     output logic       latch_rst,
     output logic       freeze,
+    output logic       park,
     output logic [2:0] code,
     output logic       valid,
     output logic [2:0] code_q,
@@ -44,7 +45,7 @@ module saawta_ctrl (
         if (!rst_n) begin
             tick         <= 4'd15;
             armed        <= 1'b0;
-            latch_enable      <= 1'b0;
+            latch_enable <= 1'b0;
             sample       <= 1'b0;
             freeze       <= 1'b0;
             done         <= 1'b0;
@@ -62,6 +63,16 @@ module saawta_ctrl (
                 result_ready <= 1'b1;
             end
         end
+    end
+
+    // Park the selector while in reset, up to tick 0 of the first conversion. No latch is
+    // set in reset, so the follower's hold node would otherwise float down to its leakage
+    // level, out of the range that the first copy can settle from in time.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            park <= 1'b1;
+        else
+            park <= 1'b0;
     end
 
     // Start the compare phase on the falling edge in tick 7

@@ -118,6 +118,29 @@ def test_a_missing_mismatch_log_fails(run):
         plots.channel_offsets(run, "ff_hot")
 
 
+def test_tie_level_is_read_from_every_seed():
+    assert plots.tie_level(RUN, "tt") == pytest.approx(1.2)
+    assert plots.tie_level(RUN, "ff_hot") == pytest.approx(0.8)
+
+
+def test_seeds_that_tie_at_two_levels_fail(run):
+    log = run / "spec" / "mismatch" / "tt_sample_3" / "command.log"
+    log.write_text(log.read_text().replace("ties at 1.2 V", "ties at 0.8 V"))
+    with pytest.raises(plots.InputError, match="not at one level"):
+        plots.tie_level(run, "tt")
+
+
+@pytest.mark.parametrize("change", ["drop", "twice", "garble"])
+def test_a_seed_without_one_readable_tie_level_fails(run, change):
+    log = run / "spec" / "mismatch" / "ff_hot_sample_2" / "command.log"
+    line = "mismatch: ties at 0.8 V, 1715.75 ns of transient\n"
+    text = log.read_text()
+    replacement = {"drop": "", "twice": line + line, "garble": line.replace("0.8", "0,8")}[change]
+    log.write_text(text.replace(line, replacement))
+    with pytest.raises(plots.InputError, match="ff_hot_sample_2"):
+        plots.tie_level(run, "ff_hot")
+
+
 def test_extracted_and_schematic_cells_are_told_apart():
     sources = plots.cell_sources(RUN / "spec" / "decision" / "tt" / "cells.spice")
     assert sources == {"wta_array": "extracted (Magic)", "wta_latch": "schematic", "wta_bias": "schematic"}
@@ -286,8 +309,11 @@ def test_model_points_without_their_columns_fail(run):
 def test_characteristics_pick_the_worst_at_each_corner():
     data = plots.collect(RUN)
     text = plots.characteristics(data, "python3 doc/datasheet_plots.py RUN", [], {})
-    assert cells_of(text, "Residual offset sigma, worst channel")[2:] == ["2.000 mV", "1.500 mV"]
-    assert cells_of(text, "Tie between two channels, mean and three sigma, worst pair")[2:] == ["4.00 mV", "2.50 mV"]
+    label = ("Residual offset sigma, worst channel, each channel tied with channel 0 at the level given "
+             "while the six other inputs sit 20 mV lower")
+    assert cells_of(text, label)[2:] == ["2.000 mV at 1.2 V", "1.500 mV at 0.8 V"]
+    label = "Tie between two channels, mean and three sigma, worst pair, same condition"
+    assert cells_of(text, label)[2:] == ["4.00 mV at 1.2 V", "2.50 mV at 0.8 V"]
     assert cells_of(text, "Copy error, worst seed")[2:] == ["7.5 mV", "16.0 mV, no latch in seed 1"]
     assert cells_of(text, "Output follower phase margin, worst level")[2:] == ["75.5 deg", "62.0 deg"]
     label = "Worst saturation margin of the signal path, device, instant and case"

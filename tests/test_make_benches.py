@@ -17,9 +17,9 @@ EDGE = 0.2
 TICK = make_benches.TICK
 CONVERSION = make_benches.CONVERSION
 RELEASE = 20.0
-STARTUP_RELEASE = 500.0
+STARTUP_RELEASE = make_benches.STARTUP_RAMP + make_benches.STARTUP_WAIT
 STUB_VECTORS = {"v(vdd)", "i(vdd)", "v(code_q0)", "v(code_q1)", "v(code_q2)", "v(valid_q)",
-                "v(valid)", "v(xdut.az_n)", "v(iref)"}
+                "v(valid)", "v(xdut.az_n)", "v(iref)", "v(out)", "v(in1)", "v(in2)", "v(in3)", "v(in5)", "v(in6)"}
 
 
 def step_source(name, node, changes, initial=0.0):
@@ -437,26 +437,127 @@ def startup_bench():
     return bench, winners_from_inputs(bench, STARTUP_START, 5)
 
 
-def first_correct_cycle(folder, bench, codes):
-    print(f"startup bench stand-in with codes {codes}")
+def first_correct_cycle(folder, bench, codes, errors_mv=None, omit=()):
+    """first_correct_cycle on a stand-in whose winners sit at 1.02 V and whose out is each
+    conversion's error (mV) above its winner just before the next sample phase."""
+    errors_mv = errors_mv or [0.0] * len(codes)
+    print(f"startup bench stand-in with codes {codes} and copy errors {errors_mv} mV")
     sources = code_sources(codes, STARTUP_START)
-    return run_figures(folder, "startup", stub_deck(bench, "first_correct_cycle", sources))["first_correct_cycle"]
+    changes = [(STARTUP_START + conversion * CONVERSION + 12 * TICK, 1.02 + error / 1000)
+               for conversion, error in enumerate(errors_mv)]
+    sources["out"] = step_source("vout", "out", changes, initial=0.3)
+    for channel in (1, 2, 3, 5, 6):
+        sources[f"in{channel}"] = f"vin{channel} in{channel} 0 1.02"
+    log = run_deck(folder, "startup", stub_deck(bench, "first_correct_cycle", sources, omit=omit))
+    return log, printed(log).get("first_correct_cycle")
+
+
+def test_startup_starts_discharged_and_waits_for_the_bias(startup_bench):
+    bench, winners = startup_bench
+    ramp, wait = make_benches.STARTUP_RAMP, make_benches.STARTUP_WAIT
+    print(f"supply and reference ramp {ramp:g} ns, release {wait:g} ns later")
+    assert f"vdd vdd 0 pwl(0 0 {ramp:g}n {{vdd}})" in bench
+    assert f"iref ref_supply iref pwl(0 0 {ramp:g}n 10u)" in bench
+    assert f"vrst rst_n 0 pwl(0 0 {ramp + wait:g}n 0 {ramp + wait + 0.2:g}n {{vdd}})" in bench
+    assert [line.split()[-1] for line in bench if line.startswith("tran ")] == ["uic"]
 
 
 def test_first_conversion_right(tmp_path, startup_bench):
     bench, winners = startup_bench
-    assert first_correct_cycle(tmp_path, bench, winners) == 1
+    assert first_correct_cycle(tmp_path, bench, winners)[1] == 1
 
 
 def test_second_conversion_right(tmp_path, startup_bench):
     bench, winners = startup_bench
     codes = [None, winners[1]] + [(code + 1) % 8 for code in winners[2:]]
-    assert first_correct_cycle(tmp_path, bench, codes) == 2
+    assert first_correct_cycle(tmp_path, bench, codes)[1] == 2
 
 
 def test_no_conversion_right(tmp_path, startup_bench):
     bench, winners = startup_bench
-    assert first_correct_cycle(tmp_path, bench, [None] * len(winners)) == 99
+    assert first_correct_cycle(tmp_path, bench, [None] * len(winners))[1] == 99
+
+
+@pytest.mark.parametrize("error, first", [(14.0, 1), (-14.0, 1), (16.0, 3), (-16.0, 3), (30.0, 3)])
+def test_copy_off_by_more_than_15_mv_is_not_right(tmp_path, startup_bench, error, first):
+    bench, winners = startup_bench
+    errors_mv = [error, error] + [0.0] * (len(winners) - 2)
+    log, value = first_correct_cycle(tmp_path, bench, winners, errors_mv)
+    assert value == first
+    assert printed(log)["startup_copy_error_c0"] == pytest.approx(abs(error), abs=0.05)
+
+
+def test_startup_missing_output_fails(tmp_path, startup_bench):
+    bench, winners = startup_bench
+    log, value = first_correct_cycle(tmp_path, bench, winners, omit=("out",))
+    assert errors(log), log
+    assert value == 99
+
+
+# first copy bench
+
+FIRST_COPY_START = make_benches.first_tick(RELEASE)
+FIRST_COPY_WINNER = make_benches.FIRST_COPY_WINNER
+DECIDED = FIRST_COPY_START + make_benches.FIRST_COPY_TICKS["decided"] * TICK
+JUDGED = FIRST_COPY_START + make_benches.FIRST_COPY_TICKS["judged"] * TICK
+
+
+@pytest.fixture(scope="module")
+def first_copy_bench():
+    return make_benches.first_copy_bench()
+
+
+def first_copy_figures(folder, bench, code, out_steps, omit=()):
+    """Figures on a stand-in whose winning input sits at 1.2 V and whose out moves by each
+    (time, level) from 0.99 V."""
+    print(f"first copy bench stand-in with code {code} and out steps {out_steps}")
+    sources = code_sources([code], FIRST_COPY_START)
+    sources["out"] = step_source("vout", "out", out_steps, initial=0.99)
+    sources["in3"] = f"vin3 in{FIRST_COPY_WINNER} 0 1.2"
+    log = run_deck(folder, "first_copy", stub_deck(bench, "first_copy_error", sources, omit=omit))
+    return log, printed(log)
+
+
+def test_first_copy_judges_the_winner_of_1v20_over_1v18(first_copy_bench):
+    rows = inputs_in_compare(first_copy_bench, FIRST_COPY_START, 2)
+    print(f"inputs of the first two conversions: {rows}")
+    for row in rows:
+        assert row[FIRST_COPY_WINNER] == pytest.approx(1.20)
+        assert sorted(row)[:7] == pytest.approx([1.18] * 7)
+    assert "vrst rst_n 0 pwl(0 0 20n 0 20.2n {vdd})" in first_copy_bench
+    assert not any(line.startswith("tran") and "uic" in line for line in first_copy_bench)
+
+
+@pytest.mark.parametrize("error", [-0.010, 0.020])
+def test_first_copy_error_either_sign(tmp_path, first_copy_bench, error):
+    steps = [(FIRST_COPY_START + 10 * TICK, 1.2 + error)]
+    log, values = first_copy_figures(tmp_path, first_copy_bench, FIRST_COPY_WINNER, steps)
+    assert not errors(log), log
+    assert values["first_copy_error"] == pytest.approx(abs(error) * 1000, abs=0.05)
+    assert values["out_in_reset"] == pytest.approx(0.99, abs=1e-4)
+
+
+def test_first_copy_is_judged_before_the_next_sample_phase(tmp_path, first_copy_bench):
+    steps = [(FIRST_COPY_START + 10 * TICK, 1.15), (DECIDED + 1, 1.195), (JUDGED + 0.5, 1.0)]
+    log, values = first_copy_figures(tmp_path, first_copy_bench, FIRST_COPY_WINNER, steps)
+    assert not errors(log), log
+    assert values["first_copy_error_decided"] == pytest.approx(50.0, abs=0.05)
+    assert values["first_copy_error"] == pytest.approx(5.0, abs=0.05)
+
+
+@pytest.mark.parametrize("code", [FIRST_COPY_WINNER ^ 4, None])
+def test_first_copy_wrong_or_invalid_code_fails(tmp_path, first_copy_bench, code):
+    steps = [(FIRST_COPY_START + 10 * TICK, 1.2)]
+    log, values = first_copy_figures(tmp_path, first_copy_bench, code, steps)
+    assert values["first_code_right"] == 0
+    assert values["first_copy_error"] == 1000
+
+
+def test_first_copy_missing_output_fails(tmp_path, first_copy_bench):
+    steps = [(FIRST_COPY_START + 10 * TICK, 1.2)]
+    log, values = first_copy_figures(tmp_path, first_copy_bench, FIRST_COPY_WINNER, steps, omit=("out",))
+    assert errors(log), log
+    assert values.get("first_copy_error", 1000) > 15
 
 
 # sequence bench

@@ -1,6 +1,7 @@
 """Tests of the model bench"""
 
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -108,6 +109,33 @@ def test_copy_step_too_small_fails():
     data = read_wrdata(CASES / "copy.data")
     with pytest.raises(MeasurementError, match="too small"):
         model.copy_settling(nanoseconds(data), data["out"], 0.85, 79.0, 200.0)
+
+
+def test_park_level_is_the_mean_before_the_release():
+    data = read_wrdata(CASES / "park.data")
+    assert model.park_level(data, 20.0) == pytest.approx(0.99175, abs=1e-5)
+
+
+def test_park_level_without_out_fails():
+    data = read_wrdata(CASES / "park.data")
+    del data["out"]
+    with pytest.raises(MeasurementError, match="no trace out"):
+        model.park_level(data, 20.0)
+
+
+def test_park_level_outside_the_trace_fails():
+    data = read_wrdata(CASES / "park.data")
+    with pytest.raises(MeasurementError, match="cannot integrate"):
+        model.park_level(data, 3.0)
+    short = {name: values[:36] for name, values in data.items()}
+    with pytest.raises(MeasurementError, match="cannot integrate"):
+        model.park_level(short, 20.0)
+
+
+def test_park_level_of_a_moving_out_fails():
+    data = read_wrdata(CASES / "park.data")
+    with pytest.raises(MeasurementError, match="not parked"):
+        model.park_level(data, 22.0)
 
 
 def test_supply_current_by_phase_and_sign():
@@ -368,7 +396,7 @@ def test_model_follows_its_equations(tmp_path):
     plan = model.numbered(plan)
     stimulus = tmp_path / "stimulus.txt"
     model.stimulus_file(stimulus, plan)
-    results = model.run_model(tmp_path, CASES, "params_known.svh", stimulus, len(plan), 1, 0.0, "known")
+    results = model.run_model(tmp_path, CASES, "params_parked.svh", stimulus, len(plan), 1, 0.0, "known")
     expected = model.race(KNOWN, [conversion["levels"] for conversion in plan[1:]])
     assert [results[conversion["index"]] for conversion in plan[1:]] == [
         (code, pytest.approx(taken, abs=0.01) if taken is not None else None) for code, taken in expected]
@@ -377,7 +405,23 @@ def test_model_follows_its_equations(tmp_path):
 
 def test_model_rejects_a_garbled_stimulus(tmp_path):
     with pytest.raises(MeasurementError, match="garbled"):
-        model.run_model(tmp_path, CASES, "params_known.svh", CASES / "stimulus_garbled.txt", 2, 1, 0.0, "garbled")
+        model.run_model(tmp_path, CASES, "params_parked.svh", CASES / "stimulus_garbled.txt", 2, 1, 0.0, "garbled")
+
+
+def test_model_parks_out_in_reset(tmp_path):
+    build = tmp_path / "park.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(CASES), '-DSAAWTA_PARAMS="params_parked.svh"',
+                               "-s", "park_tb", "-o", str(build), str(ROOT / "model" / "saawta_model.sv"),
+                               str(ROOT / "rtl" / "saawta_ctrl.sv"), str(CASES / "park_tb.sv")],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    done = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    levels = {words[1]: float(words[2]) for words in map(str.split, done.stdout.splitlines())
+              if words[:1] == ["out"]}
+    assert levels == {"start": pytest.approx(0.99, abs=1e-6), "reset": pytest.approx(0.99, abs=1e-6),
+                      "copied": pytest.approx(1.201, abs=1e-3), "reset_again": pytest.approx(0.99, abs=1e-6)}
+    assert "code 3 valid 1" in done.stdout
 
 
 # long record

@@ -71,9 +71,9 @@ def input_sources(schedule, start, tick=TICK):
 def instances():
     return [
         "* conversion control and macro, 1 pF on the output",
-        "xctrl vdd 0 clk rst_n win0 win1 win2 win3 win4 win5 win6 win7 az ref trk boost lrst frz",
+        "xctrl vdd 0 clk rst_n win0 win1 win2 win3 win4 win5 win6 win7 az ref trk boost lrst frz park",
         "+ code0 code1 code2 valid code_q0 code_q1 code_q2 valid_q done ctrl_cosim",
-        "xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 iref out az ref trk boost lrst frz",
+        "xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 iref out az ref trk boost lrst frz park",
         "+ win0 win1 win2 win3 win4 win5 win6 win7 saawta",
         "cload out 0 1p",
         "",
@@ -267,24 +267,93 @@ def sequence_bench(count=100):
     return lines + footer()
 
 
-def startup_bench(count=4):
-    ramp = 400.0
-    release = 500.0
+# Start-up from a discharged macro: the supply and the reference current ramp together, and
+# rst_n is released STARTUP_WAIT after both have reached their levels
+STARTUP_RAMP = 10.0
+STARTUP_WAIT = 2000.0
+COPY_LIMIT = 15.0
+
+
+def startup_bench(count=4, ramp=STARTUP_RAMP, wait=STARTUP_WAIT):
+    release = ramp + wait
     start = first_tick(release)
-    winners = [2, 5, 1, 6, 3][:count + 1]
+    winners = ([2, 5, 1, 6, 3] * 2)[:count + 1]
     schedule = [levels(1.0, w) for w in winners]
-    conversions = list(range(1, count + 1))
+    conversions = list(range(count + 1))
     supply = f"vdd vdd 0 pwl(0 0 {ramp:g}n {{vdd}})"
     lines = header("saawta start-up", "startup", supply, release)
+    lines = [f"iref ref_supply iref pwl(0 0 {ramp:g}n 10u)" if line.startswith("iref ") else line
+             for line in lines]
     lines += input_sources(schedule, start) + instances()
-    lines += tran(start + (count + 1) * CONVERSION + 2, CODE_SAVES)
-    lines += code_measures([0] + conversions, start)
-    lines += ["* first right conversion after reset, 99 if none"]
-    lines += code_checks([0] + conversions, winners)
+
+    # No operating point: every node starts discharged
+    judged = [start + (c + 1) * CONVERSION + 0.95 * TICK for c in conversions]
+    lines += tran(judged[-1] + 1, CODE_SAVES + ["v(out)"] + [f"v(in{w})" for w in sorted(set(winners))])
+    lines = [line + " uic" if line.startswith("tran ") else line for line in lines]
+
+    # Preset every read, so a failed measure reads as a wrong code or a large error
+    lines += ["* presets that read as failures"]
+    lines += [f"let cq{bit}_c{c} = -1" for c in conversions for bit in range(3)]
+    lines += [f"let vq_c{c} = -1" for c in conversions]
+    lines += [f"let out_c{c} = -1" for c in conversions] + [f"let in_c{c} = 1" for c in conversions]
+    lines += [""] + code_measures(conversions, start)
+    lines += ["* out and the winning input just before the next sample phase"]
+    for c, time in zip(conversions, judged):
+        lines += [f"meas tran out_c{c} find v(out) at={time:g}n",
+                  f"meas tran in_c{c} find v(in{winners[c]}) at={time:g}n"]
+    lines += ["", "* first conversion after reset with the right code and out within "
+              f"{COPY_LIMIT:g} mV, 99 if none"]
+    lines += code_checks(conversions, winners)
+    for c in conversions:
+        lines += [f"let copy_c{c} = 1000*abs(out_c{c} - in_c{c})",
+                  f"let right_c{c} = right_c{c}*(copy_c{c} le {COPY_LIMIT:g})",
+                  f"let code_shown = code_c{c} - 9*(1 - (vq_c{c} gt threshold))",
+                  f'echo "startup_code_c{c} = $&code_shown"',
+                  f'echo "startup_copy_error_c{c} = $&copy_c{c}"']
     lines.append("let first = 99")
-    for c in reversed([0] + conversions):
+    for c in reversed(conversions):
         lines.append(f"let first = first + ({c + 1} - first)*right_c{c}")
     lines += ['echo "first_correct_cycle = $&first"']
+    return lines + footer()
+
+
+# The first conversion after a reset judges out just before the next sample phase
+FIRST_COPY_WINNER = 3
+FIRST_COPY_LEVELS = (1.20, 1.18)
+FIRST_COPY_TICKS = {"decided": 15.9, "judged": TICKS + 0.95}
+
+
+def first_copy_bench():
+    """out against the winning input in the first conversion after a reset held from the operating point."""
+    release = 20.0
+    start = first_tick(release)
+    top, rest = FIRST_COPY_LEVELS
+    schedule = [levels(rest, FIRST_COPY_WINNER, top - rest)] * 2
+    winner = f"v(in{FIRST_COPY_WINNER})"
+    lines = header("saawta first copy after reset", "first_copy", "vdd vdd 0 {vdd}", release)
+    lines += input_sources(schedule, start) + instances()
+    last = start + FIRST_COPY_TICKS["judged"] * TICK
+    lines += tran(last + 1, CODE_SAVES + ["v(out)", winner])
+
+    # Preset every read, so a failed measure reads as a wrong code or a large error
+    lines += ["* presets that read as failures"]
+    lines += [f"let cq{bit}_c0 = -1" for bit in range(3)] + ["let vq_c0 = -1"]
+    lines += [f"let out_{name} = -1" for name in FIRST_COPY_TICKS] + [f"let in_{name} = 1" for name in FIRST_COPY_TICKS]
+    lines += ["let out_reset = -1", ""]
+    lines += code_measures([0], start)
+    lines += ["* out in reset, and out and the winning input after the decision"]
+    lines.append(f"meas tran out_reset find v(out) at={release - 1:g}n")
+    for name, tick in FIRST_COPY_TICKS.items():
+        time = start + tick * TICK
+        lines += [f"meas tran out_{name} find v(out) at={time:g}n",
+                  f"meas tran in_{name} find {winner} at={time:g}n"]
+    lines += ["", "* copy error in mV, 1000 where the code is wrong or not valid"]
+    lines += code_checks([0], [FIRST_COPY_WINNER])
+    for name in FIRST_COPY_TICKS:
+        lines.append(f"let error_{name} = 1000*abs(out_{name} - in_{name})*right_c0 + 1000*(1 - right_c0)")
+    lines += ['echo "first_code_right = $&right_c0"', 'echo "out_in_reset = $&out_reset"',
+              'echo "first_copy_error_decided = $&error_decided"',
+              'echo "first_copy_error = $&error_judged"']
     return lines + footer()
 
 
@@ -526,6 +595,7 @@ BENCHES = {
     "decision": decision_bench,
     "sequence": sequence_bench,
     "startup": startup_bench,
+    "first_copy": first_copy_bench,
     "headroom": headroom_bench,
 }
 

@@ -18,6 +18,8 @@ over -40 to 105 C.
                      |     bias and vr <-- iref       |            switch drivers <--------+
                      |                                |              ^    az ref trk boost |
                      +--> 8:1 selector --> Miller follower --> out   |    lrst frz         |
+                                ^                                    |                     |
+                                +------------- park -----------------+                     |
                                                                      |                     |
                               clk, rst_n --> conversion control (saawta_ctrl.sv) <---------+
                                                  --> code_q[2:0], valid_q, done, code[2:0], valid
@@ -120,12 +122,13 @@ folder. The user guide is `doc/datasheet.rst`.
 | `iref` | analog input | 10 uA sunk from the pin into the bias mirror |
 | `out` | analog output | copy of the winning input, 1 pF load, valid from the decision until the next decision |
 | `clk` | digital input | 16 to 160 MHz (1 to 10 MS/s), 16 ticks a conversion |
-| `rst_n` | digital input | reset, active low; asserted asynchronously, released from a register on `clk` (the flow times its release like the other inputs) |
+| `rst_n` | digital input | reset, active low; asserted asynchronously, released from a register on `clk` (the flow times its release like the other inputs); at power-up held low for at least 2 us after `vdd` and `iref` reach their levels |
 | `code[2:0]`, `valid` | digital output | live winner code, `valid` high while exactly one latch is set |
 | `code_q[2:0]`, `valid_q`, `done` | digital output | registered result, `valid_q` only for one set latch, `done` one clock wide at tick 1 |
 
-The analog macro (`circuits/saawta.spice`) takes `az`, `ref`, `trk`, `boost`, `lrst` and `frz`
-from the conversion control and returns `win0` ... `win7` to it.
+The analog macro (`circuits/saawta.spice`) takes `az`, `ref`, `trk`, `boost`, `lrst`, `frz` and
+`park` from the conversion control and returns `win0` ... `win7` to it. `park` is high in reset
+and holds the follower's hold node, and so `out`, at 0.55 `vdd`.
 
 ## Conversion sequence
 
@@ -146,7 +149,7 @@ from the conversion control and returns `win0` ... `win7` to it.
 | `circuits/` | one block a file: `wta_slice`, `wta_array`, `wta_extractor`, `wta_latch`, `wta_follower`, `wta_bias`, `wta_drivers` and the macro `saawta` |
 | `rtl/` | the conversion control `saawta_ctrl.sv` and its build fragment |
 | `model/` | the real-number model `saawta_model.sv`, its typical parameters, its testbench and the long record |
-| `benches/` | ngspice decks, the mismatch, rival and model command benches, the loop bench's script, the Icarus testbenches of the conversion control and its stock OpenROAD flow (`benches/flow/`) |
+| `benches/` | ngspice decks, the mismatch, rival and model command benches, the loop bench's script, the conversion control's wrapper for d_cosim (`ctrl_cosim.sv`, whose operating point is the reset state), the Icarus testbenches of the conversion control and its stock OpenROAD flow (`benches/flow/`) |
 | `tools/` | the beta-mismatch tool and the generator of the conversion benches |
 | `layout/` | the Magic script that draws the input array from the PDK's device generators |
 | `tests/` | tests of the project's own measurements and tools, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |

@@ -45,14 +45,18 @@ transistors. A channel that crosses later is locked out. `freeze` blocks every s
 
     t_decision = 12.5 ns + trip_charge_fc / (I_follower - floor_current_a) + latch_delay_ns
 
-While exactly one latch is set, `out` moves to the selected input plus the copy offset at a
-slope of at most `copy_slew_rate_v_per_ns`, and settles with `copy_time_constant_ns`. Otherwise
-`out` holds. The supply current is `supply_current_sample_a` while `boost` is high and
-`supply_current_compare_a` otherwise, so that its average over a conversion is that of the
-transistors.
+While exactly one latch is set, `out` moves to the selected input plus the copy offset at a slope
+of at most `copy_slew_rate_v_per_ns`, and settles with `copy_time_constant_ns`. Otherwise `out`
+holds. While `park` is high, in reset and up to tick 0 of the first conversion, `out` sits at
+`park_level_v`, and the model starts at that level. The first copy after a reset therefore moves
+from the park level, as the follower does on the transistors. The supply current is
+`supply_current_sample_a` while `boost` is high and `supply_current_compare_a` otherwise, so that
+its average over a conversion is that of the transistors.
 
-The model does not read `vdd`, `iref`, `ref_s` or `trk`. The parameters already carry the corner's
-supply, and the reference current is taken at its nominal 10 uA.
+The model reads the eight inputs, `az`, `latch_rst`, `freeze` and `park` for the race and the copy,
+and `boost` for the supply current. It does not read `vdd`, `iref`, `ref_s` or `trk`. The
+parameters already carry the corner's supply, and the reference current is taken at its nominal
+10 uA.
 
 The model steps every 0.05 ns while the race or the copy moves, lands exactly on each latch set,
 and waits for the next event otherwise. The seen inputs settle in closed form, so the model
@@ -73,6 +77,7 @@ needs no steps between `az` opening and the release.
 | `copy_offset_v` | V | mean of `out` less the winning input at tick 15.7, where `out` moved less than 0.2 mV in the last 2 ns |
 | `copy_slew_rate_v_per_ns` | V/ns | mean slope of `out` from 20 % to 60 % of steps of 0.15 V or more that come within 3 % of their end by tick 15.7 |
 | `copy_time_constant_ns` | ns | mean time from 90 % to 97 % of those steps, over ln(10/3) |
+| `park_level_v` | V | mean of `out` over the 4 ns that end 1 ns before the release of `rst_n`, where it must move less than 2 mV |
 | `supply_current_sample_a` | A | mean supply current while `boost` is high |
 | `supply_current_compare_a` | A | mean supply current while `boost` is low |
 
