@@ -16,9 +16,9 @@ xfloor c vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.
 
 * integration capacitor
 * 36 to 48 fF on c over the corners with the device parasitics. The 20 mV winner at ff_hot, whose
-* current rises slowest, crosses about 10 ns after the release (24 ns decision), and the runner-up of two
-* inputs 9 mV apart crosses 4 ns or more after the winner (40 seeds at ss_cold and ff_hot), against
-* a 1 ns lockout.
+* current rises slowest, crosses about 8 ns after the release (20.8 ns decision), and the runner-up
+* of two inputs 9 mV apart crosses 3.5 ns or more after the winner (40 seeds at ss_cold and ff_hot),
+* against a 1 ns lockout.
 xcint c vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 
 * reset of c to vdd

@@ -140,7 +140,7 @@ Reading ``code_q``
    phase.
 
 Reading ``out``
-   ``out`` settles within 15 mV of the winning input some 20 to 26 ns after ``valid`` (hold
+   ``out`` settles within 15 mV of the winning input some 20.5 to 26.3 ns after ``valid`` (hold
    bench), which is before tick 15 at every corner. It then holds within the ``out_hold`` row
    from ``done`` until the next decision, which comes no earlier than tick 9 of the next
    conversion. Sample ``out`` between ``done`` (tick 1) and tick 8 of the following conversion.
@@ -228,36 +228,35 @@ Decision time
 The latches race from the release at tick 9, 12.5 ns after ``az`` falls. Each channel's copy of
 its follower current discharges a node of about 40 fF from ``vdd``, less a floor of about 1.5 uA
 mirrored from the same bias as the extractor's f source, so the ratio of floor to follower current
-holds over the corners. The channel that carries most of the current trips first, about 7 to
-11 ns after the release with a 20 mV lead, and its set blocks the others through ``hold`` within
+holds over the corners. The channel that carries most of the current trips first, about 5 to
+8 ns after the release with a 20 mV lead, and its set blocks the others through ``hold`` within
 about 1 ns. Two inputs 9 mV apart split the extractor current about 55 to 45, and under mismatch
-the runner-up still trips at least 4 ns after the winner, or not before ``freeze`` (race gap in
-the table). The race is slowest at ff_hot, where the losing followers leak most and the gate
+the runner-up still trips at least 3.5 ns after the winner, or not before ``freeze`` (race gap
+in the table). The race is slowest at ff_hot, where the losing followers leak most and the gate
 step for inputs near 0.8 V is largest. With seven rivals 9 mV under the winner the winner's
-share is small and the decision takes up to about 30 ns at ff_hot, which is still before
-``freeze``. The decision slows as the winner's lead over the runner-up shrinks, and the model
+share is small. Under mismatch that decision took up to 41.7 ns from ``az`` at ff_hot
+(``rivals_mismatch``, 40 seeds, in the run of the table), which is still before ``freeze`` at
+43.75 ns but leaves little room. The decision slows as the winner's lead over the runner-up shrinks, and the model
 bench records it against that lead at 0.8 and 1.2 V (plot above, when the run holds it).
 
 Headroom
 ^^^^^^^^
 
-The headroom bench judges every device of the signal path at the end of the sample phase and
-10 ns into the compare phase: the input devices of the winner and the runner-up, the tail and
+The headroom bench judges every device of the signal path at the end of the sample phase, just
+after the latch release and just after ``freeze``: the input devices of the winner and the runner-up, the tail and
 boost units, the winner's load and follower halves, those of a runner-up that still shares the
 tail, and the f source. Each margin is V_DS less the larger of the saturation voltage and 4 kT/q.
 The array's devices are read through measuring copies in the bench, because the extracted array
 renumbers them. The cases are seven rivals 20 mV under a winner at 0.8 V and at 1.2 V, two inputs
-9 mV apart at 1.2 V, and one input at 1.2 V over seven at 0.8 V. The worst margin at each corner
-is in the table.
+9 mV apart at 1.2 V, and one input at 1.2 V and at 1.0 V over seven at 0.8 V. The worst margin
+at each corner is in the table.
 
-At ss_cold the boost unit and the tail at the end of sampling set the margin. The sampled drain
-is one load V_SG and one degeneration drop under the 1.62 V supply, and the input device's V_GS
-comes off it, whatever ``vr`` is. In the compare phase ``vr`` (0.83 V at ss_cold) divides the
-room between the tails at 0.8 V and the input devices at 1.2 V. A single winner at 1.2 V is the
-hardest case for its input device, because it carries the whole tail and its drain sits lowest.
-At the hot corners the f source sets the margin with seven rivals under a winner at 0.8 V,
-where the winning load carries only about a tenth of the tail current and its V_SG comes close
-to the shifter's.
+At ss_cold the tail sets the margin just after the latch release, with seven rivals under a
+winner at 0.8 V. The sampled drain is one load V_SG and one degeneration drop under the 1.62 V
+supply, and in the compare phase ``vr`` (0.97 V at ss_cold) divides the room between the tails
+at 0.8 V and the input devices at 1.2 V. At ss_hot the input device of a single winner at 1.2 V
+sets it, because that winner carries the whole tail and its drain sits lowest. At ff_hot the
+winning load sets it at ``freeze`` with the rivals at 0.8 V, and at tt the f source.
 
 Output settling
 ^^^^^^^^^^^^^^^
@@ -272,9 +271,9 @@ Supply current
 
 The supply current row is the average over conversions at 10 MS/s at tt (``function`` bench).
 The other corners come from the same bench's log. In the compare phase at tt the array, the
-maximum extractor, the bias, the drivers and the latches together draw about 170 uA and the
-output follower about 120 uA, according to the loop bench's operating-point prints in the same
-run. The nine tails share ``ib`` of 40 uA in the compare
+maximum extractor, the bias, the drivers and the latches together draw about 275 uA and the
+output follower about 120 uA (its park divider 1.8 uA of it), according to the loop bench's
+operating-point prints in the same run. The nine tails share ``ib`` of 40 uA in the compare
 phase and 4.5 times as much while sampling, and the reference path draws about 20 uA at all
 times.
 
@@ -285,8 +284,8 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 input-referred noise is an estimate. It adds the noise that the sample phase freezes on the
 capacitor to the noise of the compare phase, both from ``.noise``. ``make noise`` runs
 ``benches/noise.sp`` at tt on the schematics of every block (the array too). The figures below
-come from one run of ``make noise NOISE_BUILD=build/datasheet/noise`` on the present circuits,
-which took about 12 s.
+come from one run of ``make noise NOISE_BUILD=build/datasheet/noise`` on commit f15873f, which
+took about 16 s.
 The deck ties channels 0 and 1 at 1.0 V with the six others at 0.98 V, which is where noise
 decides the race.
 
@@ -306,34 +305,34 @@ are noiseless, so the figure is the macro's own.
      - Value
      - Band
    * - Sampled noise across channel 0's capacitor (``.noise`` in the sample phase)
-     - 185 uV rms
+     - 208 uV rms
      - 1 MHz to 100 GHz
    * - kT/C of the 0.52 pF sampling capacitor alone, for comparison
      - 89 uV rms
      -
    * - Compare-phase noise referred to ``in0``, at the drain difference of the tied channels
-     - 261 uV rms
+     - 264 uV rms
      - 1 to 100 MHz
    * - Compare-phase input noise density at 10 MHz
-     - 24.0 nV/rtHz
+     - 24.3 nV/rtHz
      -
    * - Input-referred noise per channel, both added in quadrature
-     - 319 uV rms
+     - 337 uV rms
      -
 
 The sampled figure is the noise of the voltage across the capacitor, which the top plate keeps
 when ``az`` opens. It is taken as input-referred with no further scaling, because the
-attenuation of the input step to the gate (0.73 at 10 MHz) scales the held charge the same way.
+attenuation of the input step to the gate (0.75 at 10 MHz) scales the held charge the same way.
 The parasitic capacitance of the top plate is left out of that step, so the figure is an
-estimate. The sampled noise is about 2.1 times kT/C because the diode-connected input device and
+estimate. The sampled noise is about 2.3 times kT/C because the diode-connected input device and
 the switches add their own noise in the sample phase. The band of the compare phase ends at
 100 MHz, twice the noise bandwidth of a decision that integrates for about 10 ns. Below 1 MHz
 the noise is largely common to the sample and compare phases of one conversion, so the auto-zero
 cancels it. The difference of two channels carries the square root of 2 times the per-channel
-figure, about 0.45 mV rms, against the 9 mV that two inputs must be told apart by.
+figure, about 0.48 mV rms, against the 9 mV that two inputs must be told apart by.
 
 The same run checks that the noise sources are real. The extractor's poly load resistor
-(``res_high_po_0p35``, 4.1 kohm) gives 1.00 times 4kTR. The ``trk``, ``az`` and selector
+(``res_high_po_0p35``, 3.7 kohm) gives 1.00 times 4kTR. The ``trk``, ``az`` and selector
 transmission gates, each fully on at its working level, give 0.81, 0.76 and 0.79 times 4kT over
 their on resistance, positive as they must be. No ``nfet_g5v0d10v5``, whose fully-on noise the
 PDK gives as negative, is used in saawta.
@@ -397,11 +396,12 @@ Long record on the model
 
 ``make model-record`` characterises each corner with the model bench and then runs 10,000
 conversions on the model with random inputs over 0.8 to 1.2 V and a random winner lead of 9 mV or
-more, with the residual offsets of seed 1 drawn at the specification's 2 mV sigma (1.6 times the
+more, with the residual offsets of seed 1 drawn at the specification's 2 mV sigma (1.8 times the
 worst measured sigma, because a 40-seed run does not fit in the bench). It counts a code as wrong
 when it names another channel and as invalid when no single latch sets or two latches set. The
 figures below are from one run of ``make model-record MODEL_RUNS=build/signoff/saawta``, which
-takes its parameters from the model bench of the CI run that the characteristics name.
+takes its parameters from the model bench of the CI run that the characteristics name (commit
+f15873f).
 
 .. list-table::
    :header-rows: 1
@@ -418,32 +418,31 @@ takes its parameters from the model bench of the CI run that the characteristics
      - 0
      - 0
      - none
-     - 35.2 ns
+     - 29.8 ns
    * - ss_cold
      - 10,000
      - 0
      - 0
      - none
-     - 35.1 ns
+     - 31.4 ns
    * - ss_hot
-     - 9,997
-     - 0
-     - 3
-     - 9.05 mV
-     - 36.2 ns
-   * - ff_hot
      - 9,998
      - 0
      - 2
      - 9.05 mV
-     - 40.0 ns
+     - 31.6 ns
+   * - ff_hot
+     - 9,999
+     - 0
+     - 1
+     - 9.05 mV
+     - 34.2 ns
 
-No corner gave a wrong code. The five invalid codes at the hot corners come from leads of 9.05
-to 9.69 mV over the runner-up, which the residual offsets of seed 1 (drawn at 2 mV) shrink
-further. In four of them a second latch reached its trip charge within the lockout delay of the
-first, so ``valid`` rose and fell again, and in the fifth (ff_hot, two rivals within 0.6 mV of
-each other 9.35 mV under the winner) no single latch set before ``freeze``. The slowest right decisions, near 40 ns at ff_hot, come from a
-small lead over a crowd of near rivals and still fall before ``freeze`` (43.75 ns after ``az``
+No corner gave a wrong code. The three invalid codes at the hot corners come from leads of 9.05
+and 9.45 mV over the runner-up, which the residual offsets of seed 1 (drawn at 2 mV) shrink
+further. In each of them a second latch reached its trip charge within the lockout delay of the
+first, so ``valid`` rose and fell again. The slowest right decisions, 34.2 ns at ff_hot, come from
+a small lead over a crowd of near rivals and fall before ``freeze`` (43.75 ns after ``az``
 opens).
 
 Changes from the 3.3 V design
@@ -463,7 +462,7 @@ Headroom at the slow, cold corner
    ss_cold and ff_hot. No fixed sampling reference fits both ends, because a reference that
    keeps the tails saturated at ss_cold cuts off the input devices at ff_hot. saawta makes
    ``vr`` inside the macro from a reference slice, so it follows the sampled drain over the
-   corners (0.83 V at ss_cold to 1.35 V at ff_hot). The input device is a wide lvt NMOS (W 40 um,
+   corners (0.97 V at ss_cold to 1.61 V at ff_hot, decision bench). The input device is a wide lvt NMOS (W 40 um,
    L 0.5 um) in weak inversion, the loads are lvt PMOS devices, and the extractor's level shifter
    is an lvt PMOS diode matched to the followers, because an NMOS shifter does not track them over
    the corners. The tails at the end of sampling at ss_cold keep the thinnest margin of the

@@ -551,9 +551,10 @@ def characteristics(data, command, model_missing, limits, name=None):
     lines += [
         "The saturation margin is the headroom bench's least margin of V_DS over the saturation "
         "voltage (4 kT/q in weak inversion) of the signal path's devices, at the end of the sample "
-        "phase and 10 ns into the compare phase, with seven rivals 20 mV under the winner at 0.8 and "
-        "1.2 V, with two inputs 9 mV apart at 1.2 V (pair), and with one input at 1.2 V over seven at 0.8 V "
-        "(clear). The settling time is the longest of six full-range steps in the "
+        "phase (sample), just after the latch release (release) and just after freeze (freeze), with "
+        "seven rivals 20 mV under the winner at 0.8 and 1.2 V, with two inputs 9 mV apart at 1.2 V "
+        "(pair), and with one input at 1.2 V or 1.0 V over seven at 0.8 V (clear). The settling time "
+        "is the longest of six full-range steps in the "
         "hold bench. The supply current is a row at tt only, and the other corners are read from the "
         "function bench's log of the same run.",
         "",

@@ -843,3 +843,19 @@ ss_cold, 0.2 mV at tt and 0.04 mV at ff_hot (``signoff sim signoff/saawta.toml f
 same bench with the winner at 0.82 V over 0.80 V gave 0.2 mV at ss_hot, with 0.99 V over 0.97 V
 0.5 mV, and at ss_hot with a 1.98 V supply and at ff_hot with high resistors and capacitors
 0.3 mV.
+
+The start-up bench began with the bias already settled
+-------------------------------------------------------
+
+The start-up bench started from an operating point, in which the 10 uA had already charged the
+6.3 pF on ``iref`` and the follower's filtered bias (200 kohm and 1.8 pF) before the supply
+ramped, and it judged codes only. It now starts from a discharged macro (``uic``), ramps the
+supply and the reference current together in 10 ns, and judges ``out`` within 15 mV of the
+winning input before the next sample phase as well as the code. The release of ``rst_n`` was
+then moved over five runs at each corner (extracted array, other blocks from their schematics).
+Released 100 ns after the ramp, no valid code came in the first four to seven conversions and
+``out`` was 60 to 920 mV off through ten conversions. After 1 us every code was right, but
+``out`` stayed 50 to 490 mV off for three conversions or more. After 1.5 us the first right
+copy came in the first to third conversion, and after 2 us and 3 us every conversion was right
+(3.5 mV and 0.9 mV at worst). The bench releases ``rst_n`` 2 us after the ramp, and the
+datasheet asks for that wait.

@@ -27,8 +27,8 @@ over -40 to 105 C.
 
 ## Results
 
-Every figure below comes from one whole CI run of commit 8ec50a9 on a fresh clone (`.ci/run` with
-an empty HOME, 29 minutes 55 seconds on 8 cores, of which `make demo` and the tests took about a
+Every figure below comes from one whole CI run of commit f15873f on a fresh clone (`.ci/run` with
+an empty HOME, 29 minutes 22 seconds on 8 cores, of which `make demo` and the tests took about a
 minute): `signoff run signoff/saawta.toml` and `signoff run signoff/wta_array.toml` both ended
 SIGNOFF PASS. The input array is simulated from its extracted layout (Magic, capacitance only) in
 every bench, and the other blocks from their schematics. Each bench runs at the four corners of
@@ -39,52 +39,59 @@ take 40 fixed seeds at each corner. The worst corner is named.
 |---|---|---|---|---|
 | function_typical | each of 8 channels wins | 8 of 8 | tt | `function` |
 | function_corners | each of 8 channels wins | 8 of 8 at every corner | all | `function` |
-| supply_current | at most 600 uA at tt | 443 uA (385 to 509 uA at the other corners) | tt | `function` |
-| decision_time | at most 25 ns | 23.7 ns (19.7 to 21.5 ns at the other corners) | ff_hot | `decision` |
+| supply_current | at most 600 uA at tt | 461 uA (409 to 531 uA at the other corners) | tt | `function` |
+| decision_time | at most 25 ns | 20.8 ns (18.2 to 19.8 ns at the other corners) | ff_hot | `decision` |
 | hundred_cycles | 100 of 100 | 100 at every corner | all | `sequence` |
-| offset_sigma_ch0..7 | at most 2 mV (stretch 1 mV) | 1.25 mV (stretch missed at every corner but ss_cold) | ss_hot | `mismatch`, 40 seeds |
-| copy_error | at most 15 mV in every seed | 8.8 mV, every one of 160 seed-runs decided | ss_cold | `mismatch`, 40 seeds |
-| phase_margin | at least 50 deg, worst of the extractor and the output follower | 56.1 deg, set by the extractor (60.5 deg at tt); follower 62.7 deg or more | ff_hot | `loop` |
-| startup | first or second conversion right | first | all | `startup` |
-| model_agreement | at most 15 % | 6.9 % (3.4 to 4.3 % at the other corners) | ss_cold | `model` |
-| decision_time_model | at most 25 ns | 23.4 ns (19.1 to 20.6 ns at the other corners) | ff_hot | `model` |
-| logic_bench | 0 failures | 0 of 88 checks failed | one run | `logic` (Icarus) |
+| offset_sigma_ch0..7 | at most 2 mV (stretch 1 mV) | 1.10 mV (stretch missed on channels 2, 3 and 6 at ss_hot and on channel 6 at ff_hot) | ss_hot | `mismatch`, 40 seeds |
+| copy_error | at most 15 mV in every seed | 8.4 mV, every one of 160 seed-runs decided | ss_cold | `mismatch`, 40 seeds |
+| phase_margin | at least 50 deg, worst of the extractor and the output follower | 60.2 deg, set by the extractor (62.4 deg at tt); follower 62.7 deg or more | ff_hot | `loop` |
+| startup | first or second conversion right | first, code and out within 3.5 mV, from a discharged macro with `rst_n` released 2 us after the supply | all | `startup` |
+| model_agreement | at most 15 % | 6.1 % (3.4 to 4.5 % at the other corners) | ss_cold | `model` |
+| decision_time_model | at most 25 ns | 20.3 ns (17.7 to 19.0 ns at the other corners) | ff_hot | `model` |
+| logic_bench | 0 failures | 0 of 121 checks failed | one run | `logic` (Icarus) |
 | reset_test | 0 unknown outputs | 0 | one run | `reset` (Icarus) |
 | route_violations | 0 | 0 | one run | `flow` (OpenROAD, sky130hd) |
-| slack | at least 0 ns with a 5 % derate | 0.185 ns (hold, fast corner) | one run | `flow` |
+| slack | at least 0 ns with a 5 % derate | 0.197 ns (hold, fast corner) | one run | `flow` |
 | close_rival (own row) | both orders right | 2 of 2 at every corner | all | `rivals` |
 | near_rival (own row) | both orders right | 2 of 2 at every corner | all | `rivals` |
 | crowd_rival (own row) | winner 9 mV over seven rivals at 0.8 and 1.2 V | 2 of 2 at every corner | all | `rivals` |
-| near_rival_mismatch (own row) | both orders right in every seed | 40 of 40 seeds at ss_cold and at ff_hot; smallest race gap 4.1 ns | ff_hot | `rivals_mismatch`, 40 seeds |
-| compare_headroom (own row) | every signal-path device saturated, at least 0 mV | 17 mV (boost unit at the end of sampling) | ss_cold | `headroom` |
-| offset_pair_I_J (own rows) | mean and 3 sigma within 9 mV | within 5.9 mV | ss_hot | `mismatch`, 40 seeds |
-| out_hold (own row) | within 15 mV from done to the next decision | 3.5 mV; out settles 20 to 26 ns after valid | ff_hot | `hold` |
+| near_rival_mismatch (own row) | both orders right in every seed | 40 of 40 seeds at ss_cold and at ff_hot; smallest race gap 3.5 ns | ff_hot | `rivals_mismatch`, 40 seeds |
+| crowd_mismatch (own row) | winner 9 mV over seven rivals in every seed | 40 of 40 seeds at ss_cold and at ff_hot | both | `rivals_mismatch`, 40 seeds |
+| compare_headroom (own row) | every signal-path device saturated, at least 0 mV | 23 mV (tail at the latch release, rivals at 0.8 V) | ss_cold | `headroom` |
+| offset_pair_I_J (own rows) | mean and 3 sigma within 9 mV | within 5.04 mV | ss_hot | `mismatch`, 40 seeds |
+| tail_bias_move (own row) | at most 3 mV from the latch release to freeze | 1.4 mV | ss_cold | `decision` |
+| slow_clock (own row) | both codes right at 16 MHz | 2 of 2 at every corner | all | `slow_clock` |
+| out_hold (own row) | within 15 mV from done to the next decision | 2.3 mV; out settles 20.5 to 26.3 ns after valid | ff_hot | `hold` |
+| first_copy (own row) | within 15 mV before the next sample phase, first conversion after a long reset | 1.0 mV (0.04 to 0.84 mV at the other corners) | ss_hot | `first_copy` |
 | array_function (wta_array) | each of 8 channels wins | 8 of 8 at every corner; DRC and LVS clean | all | `array` |
 
 Two inputs 2 mV apart at 1.2 V gave a valid code for one of them at every corner (`rivals`,
-printed without a row). The planted faults were run in the same CI and signoff counts each one
-caught: the early `trk` fails `logic_bench` (10 failures), the integration capacitor at three
-times its value fails `decision_time_model` (27.2 to 35.9 ns), the Miller capacitor at a tenth
-takes the output follower to -0.4 to -11.2 deg and fails `phase_margin`, and the input device of
-one slice drawn with the wrong finger count fails the array's LVS. The only open item is the
-stretch offset (`signoff/pending`).
+printed without a row). The offsets are ties at 1.2 V (0.8 V at ff_hot) with the six other inputs
+20 mV lower, which is not their worst case (datasheet, Residual offset). The planted faults were
+run in the same CI and signoff counts each one caught: the early `trk` fails `logic_bench` (12
+failures), the integration capacitor at three times its value fails `decision_time_model` (22.8
+to 27.0 ns, over 25 ns at two corners), the Miller capacitor at a tenth takes the output follower
+to -0.4 to -11.2 deg and fails `phase_margin`, and the input device of one slice drawn with the
+wrong finger count fails the array's LVS. The only open item among the rows is the stretch offset
+(`signoff/pending`).
 
 The short benches were also run once, outside CI, at the crossings of the ranges that the locked
-corners leave out (`make crossings` on commit 8ec50a9, extracted array, nominal devices): fast and
+corners leave out (`make crossings` on commit f15873f, extracted array, nominal devices): fast and
 hot at 1.62 V, slow and cold with low resistors and capacitors, and fast and hot with high ones.
 Every row of those benches holds there.
 
 | Bench | ff_hot_1v62 | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|
-| `function` (channels won, supply current) | 8, 477 uA | 8, 388 uA | 8, 508 uA |
-| `startup` (first right conversion) | 1 | 1 | 1 |
+| `function` (channels won, supply current) | 8, 499 uA | 8, 409 uA | 8, 530 uA |
+| `startup` (first right conversion, code and out) | 1 | 1 | 1 |
+| `first_copy` (first copy after a long reset) | 0.02 mV | 0.39 mV | 0.26 mV |
 | `rivals` (close, near and crowd, 2 mV tie valid) | 2, 2, 2, yes | 2, 2, 2, yes | 2, 2, 2, yes |
-| `hold` (out_hold) | 1.5 mV | 1.0 mV | 2.1 mV |
-| `headroom` (compare_headroom) | 29 mV | 34 mV | 31 mV |
-| `loop`, output follower | 62.5 deg | 72.4 deg | 79.8 deg |
-| `loop`, extractor | 65.3 deg at 115 MHz | 69.8 deg at 135 MHz | 61.5 deg at 146 MHz |
+| `hold` (out_hold) | 1.3 mV | 1.0 mV | 2.2 mV |
+| `headroom` (compare_headroom) | 65 mV | 41 mV | 58 mV |
+| `loop`, output follower | 62.5 deg | 72.5 deg | 79.8 deg |
+| `loop`, extractor | 63.5 deg at 142 MHz | 63.1 deg at 182 MHz | 66.1 deg at 166 MHz |
 
-The drawn array is 249 by 66 um (16,509 um2) and carries 1.55 pF of extracted wiring
+The drawn array is 249 by 66 um (16,509 um2) and carries 1.57 pF of extracted wiring
 capacitance. Its picture is `doc/wta_array_layout.png`.
 
 ![Input array layout](doc/wta_array_layout.png)
