@@ -104,8 +104,8 @@ xdn7 sel winb7 sel vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd
 xdp7 sel win7 sel vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
 * park level for sel while the control is in reset
-* No latch is set in reset, so sel would float down to its leakage level (0.12 V at ss_hot) and
-* the first copy would have to slew up by 1.1 V. 0.55 vdd is 0.89 to 1.09 V, inside the input range.
+* No latch is set in reset, so sel would float to its leakage level, far under the input range at
+* the hot corners, and the first copy could not settle in time. 0.55 vdd is 0.89 to 1.09 V.
 * 450 and 550 kohm at tt, 1.8 uA, ratioed so the level holds at every corner
 xpk_top vdd park_level vss sky130_fd_pr__res_high_po_0p35 l=450
 xpk_bottom park_level vss vss sky130_fd_pr__res_high_po_0p35 l=550

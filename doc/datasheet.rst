@@ -177,8 +177,9 @@ Reset
         - no valid code in the first four (ff_hot) to seven (ss_cold) conversions, and ``out``
           60 to 920 mV off the winning input through all ten conversions run
       * - 1 us
-        - every code right, ``out`` 50 to 490 mV off in the first three conversions, and still
-          57 mV off in the fifth at ss_cold
+        - every code right, ``out`` 129 to 495 mV off in the first conversion, and within 15 mV
+          only from the third (ff_hot) or the fourth (tt), and not within the five run at ss_cold
+          and ss_hot (57 and 51 mV off in the fifth)
       * - 1.5 us
         - every code right, ``out`` within 15 mV from the first conversion at tt and ff_hot, the
           second at ss_hot and the third at ss_cold

@@ -343,8 +343,8 @@ severity, the fix, and the bench or run that covers it. Bench names are those of
      - ``park`` ties ``sel`` to 0.55 ``vdd`` in reset.
      - ``first_copy``
    * - R42
-     - The start-up bench began with ``iref`` and the follower bias charged and judged codes only.
-       From a discharged macro ``out`` was 50 to 490 mV off 1 us after the supply.
+     - The start-up bench began with the bias charged and judged codes only. Released 1 us after a
+       discharged start, ``out`` was 129 to 495 mV off.
      - wait not stated
      - Discharged start, copy judged, 2 us wait stated.
      - ``startup``

@@ -855,7 +855,8 @@ winning input before the next sample phase as well as the code. The release of `
 then moved over five runs at each corner (extracted array, other blocks from their schematics).
 Released 100 ns after the ramp, no valid code came in the first four to seven conversions and
 ``out`` was 60 to 920 mV off through ten conversions. After 1 us every code was right, but
-``out`` stayed 50 to 490 mV off for three conversions or more. After 1.5 us the first right
+``out`` was 129 to 495 mV off in the first conversion and came within 15 mV only in the third to
+fourth conversion (ff_hot, tt) or not within five (ss_cold, ss_hot). After 1.5 us the first right
 copy came in the first to third conversion, and after 2 us and 3 us every conversion was right
 (3.5 mV and 0.9 mV at worst). The bench releases ``rst_n`` 2 us after the ramp, and the
 datasheet asks for that wait.

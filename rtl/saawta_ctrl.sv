@@ -65,9 +65,8 @@ module saawta_ctrl (
         end
     end
 
-    // Park the selector while in reset, up to tick 0 of the first conversion. No latch is
-    // set in reset, so the follower's hold node would otherwise float down to its leakage
-    // level, out of the range that the first copy can settle from in time.
+    // Park the follower's hold node from reset up to tick 0 of the first conversion, while
+    // no latch holds it
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             park <= 1'b1;
